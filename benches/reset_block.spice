@@ -1,0 +1,72 @@
+reset decay constants, both ranges, 0 and 1 nA
+* =============================================================================
+* reset_block.spice    decay constant of the preamp and reset
+* =============================================================================
+* A 5 pF capacitor stands in for the shaper input on PRE. A small charge keeps
+* the reset units near Vds = 0, where the decay is exponential.
+.option method=gear reltol=1e-4
+.param range_select = 0
+.param leakage = 1n
+.param q_unit = 0.1u
+
+Vdd   vdd    0 {vdd}
+Vref  vref_s 0 0.9
+Rref  vref_s vref 1k
+Vrb   range_b 0 {range_select * vdd}
+Xbias ib_pre ib_rst ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
+Xpre  in pre vref vg range_b ib_pre vdd 0 preamp
+Xrst  in pre vref range_b ib_rst vg vdd 0 reset
+Cdet  in  0 10p
+Ileak 0   in {leakage}
+Cpre  pre 0 5p
+Rota  ib_ota 0 100k
+Rclo  ib_cmp_lo 0 100k
+Rchi  ib_cmp_hi 0 100k
+
+* 2 fC in range B and 20 fC in range A, 20 ns
+Iq 0 in pwl(0 0 10u 0 10.005u {q_unit*(1+9*(1-range_select))} 10.015u {q_unit*(1+9*(1-range_select))} 10.02u 0)
+
+.control
+foreach range 0 1
+  foreach leak 0 1e-9
+    alterparam range_select = $range
+    alterparam leakage = $leak
+    reset
+    op
+    let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(pre) - v(vref)) gt 0.05)
+    if bad
+      echo "reset_block: no valid operating point"
+      quit 1
+    end
+    tran 10n 80u
+    let base = -1
+    let start = -1
+    meas tran base find v(pre) at=9.5u
+    meas tran start find v(pre) at=12u
+    let level = base + (start - base) / exp(1)
+    let crossing = -1
+    meas tran crossing when v(pre)=$&level cross=1 td=12u
+    if (base lt 0) or (start lt 0) or (crossing lt 0)
+      echo "reset_block: decay measure failed"
+      quit 1
+    end
+    let tau_us = (crossing - 12e-6) * 1e6
+    if $range gt 0
+      if $leak gt 0
+        let tau_b_1na_us = tau_us
+      else
+        let tau_b_0na_us = tau_us
+      end
+    else
+      if $leak gt 0
+        let tau_a_1na_us = tau_us
+      else
+        let tau_a_0na_us = tau_us
+      end
+    end
+  end
+end
+let tau_spread_1na_pct = 100 * abs(tau_b_1na_us - tau_a_1na_us) / tau_a_1na_us
+print tau_a_0na_us tau_a_1na_us tau_b_0na_us tau_b_1na_us tau_spread_1na_pct
+.endc
+.end

@@ -1,0 +1,74 @@
+range A transfer: gain and linearity
+* =============================================================================
+* transfer.spice    range A gain and peak linearity
+* =============================================================================
+.option method=gear reltol=1e-4
+.include circuits/docafe.spice
+.include benches/detector.spice
+
+* ---- pins
+Vdd   vdd    0 {vdd}
+Vref  vref_s 0 0.9
+Rref  vref_s vref 1k
+Vlo   lo_s   0 1.054
+Rlo   lo_s   vth_lo 1k
+Vhi   hi_s   0 1.964
+Rhi   hi_s   vth_hi 1k
+
+* ---- channel and loads
+Xdet  in detector
+Xdut  in out disc_lo disc_hi vth_lo vth_hi vref range_b vdd 0 docafe
+Cout  out     0 2p
+Clo   disc_lo 0 50f
+Chi   disc_hi 0 50f
+Vrb   range_b 0 0
+
+* ---- nine charges from 20 to 380 fC, 50 us apart
+Iq 0 in pwl(0 0
++ 10u 0 10.005u 1u 10.015u 1u 10.02u 0
++ 60u 0 60.005u 3.25u 60.015u 3.25u 60.02u 0
++ 110u 0 110.005u 5.5u 110.015u 5.5u 110.02u 0
++ 160u 0 160.005u 7.75u 160.015u 7.75u 160.02u 0
++ 210u 0 210.005u 10u 210.015u 10u 210.02u 0
++ 260u 0 260.005u 12.25u 260.015u 12.25u 260.02u 0
++ 310u 0 310.005u 14.5u 310.015u 14.5u 310.02u 0
++ 360u 0 360.005u 16.75u 360.015u 16.75u 360.02u 0
++ 410u 0 410.005u 19u 410.015u 19u 410.02u 0)
+
+.control
+op
+let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
+if bad
+  echo "no valid operating point (IN or PRE away from VREF)"
+  quit 1
+end
+
+tran 10n 460u
+compose charges values 20 65 110 155 200 245 290 335 380
+let peaks = charges * 0
+let k = 0
+while k < 9
+  let t0 = 10e-6 + 50e-6 * k
+  let tb = t0 - 0.5e-6
+  let t1 = t0 + 8e-6
+  let base = -1
+  let top = -1
+  meas tran base find v(out) at=$&tb
+  meas tran top max v(out) from=$&t0 to=$&t1
+  if (base lt 0) or (top lt 0)
+    echo "transfer: peak measure failed"
+    quit 1
+  end
+  let peaks[k] = 1000 * (top - base)
+  let k = k + 1
+end
+
+* least-squares line through the nine peaks
+let qm = mean(charges)
+let pm = mean(peaks)
+let gain_mv_fc = sum((charges - qm) * (peaks - pm)) / sum((charges - qm) * (charges - qm))
+let offset = pm - gain_mv_fc * qm
+let inl_pct = 100 * vecmax(abs(peaks - offset - gain_mv_fc * charges)) / (gain_mv_fc * 400)
+print gain_mv_fc inl_pct
+.endc
+.end

@@ -1,0 +1,114 @@
+* =============================================================================
+* preamp.spice    folded-cascode charge preamplifier, two ranges
+* =============================================================================
+.subckt preamp in pre vref vg range_b ibias vdd vss
+
+* ---------------------------------------------------------------- range logic
+XMRN range_a range_b vss vss sg13_hv_nmos w=1u   l=0.45u  $ minimum inverter
+XMRP range_a range_b vdd vdd sg13_hv_pmos w=2u   l=0.4u  $ minimum inverter
+
+* ---------------------------------------------------------------- VREF filter
+* Twenty reset units in series on the reset gate line make a 2 GOhm resistor
+* that tracks the reset. With 5 pF, R C^2 is 5e-14 ohm F^2, above the
+* 3.6e-14 that keeps the filter's parallel noise small. A zero-bias
+* pseudo-resistor was tried first and left the operating point unsolvable.
+XMV1  vref   vg vf1    vref sg13_hv_pmos w=0.5u l=20u
+XMV2  vf1    vg vf2    vref sg13_hv_pmos w=0.5u l=20u
+XMV3  vf2    vg vf3    vref sg13_hv_pmos w=0.5u l=20u
+XMV4  vf3    vg vf4    vref sg13_hv_pmos w=0.5u l=20u
+XMV5  vf4    vg vf5    vref sg13_hv_pmos w=0.5u l=20u
+XMV6  vf5    vg vf6    vref sg13_hv_pmos w=0.5u l=20u
+XMV7  vf6    vg vf7    vref sg13_hv_pmos w=0.5u l=20u
+XMV8  vf7    vg vf8    vref sg13_hv_pmos w=0.5u l=20u
+XMV9  vf8    vg vf9    vref sg13_hv_pmos w=0.5u l=20u
+XMV10 vf9    vg vf10   vref sg13_hv_pmos w=0.5u l=20u
+XMV11 vf10   vg vf11   vref sg13_hv_pmos w=0.5u l=20u
+XMV12 vf11   vg vf12   vref sg13_hv_pmos w=0.5u l=20u
+XMV13 vf12   vg vf13   vref sg13_hv_pmos w=0.5u l=20u
+XMV14 vf13   vg vf14   vref sg13_hv_pmos w=0.5u l=20u
+XMV15 vf14   vg vf15   vref sg13_hv_pmos w=0.5u l=20u
+XMV16 vf15   vg vf16   vref sg13_hv_pmos w=0.5u l=20u
+XMV17 vf16   vg vf17   vref sg13_hv_pmos w=0.5u l=20u
+XMV18 vf17   vg vf18   vref sg13_hv_pmos w=0.5u l=20u
+XMV19 vf18   vg vf19   vref sg13_hv_pmos w=0.5u l=20u
+XMV20 vf19   vg vref_f vref sg13_hv_pmos w=0.5u l=20u
+XCVF  vref_f vss cap_cmim w=57.7u l=57.7u  $ 5 pF filter
+
+* ---------------------------------------------------------------- loop clamp
+* Diode-connected NMOS between IN and PRE stay off within 0.6 V. They close
+* the loop when it is far from its operating point, which the simulator needs
+* to find that point, because the reset units alone conduct only nanoamperes.
+XMK1  in   in   pre  vss sg13_hv_nmos w=0.5u l=0.5u  $ smallest, under 1 fF from IN to PRE
+XMK2  pre  pre  in   vss sg13_hv_nmos w=0.5u l=0.5u  $ smallest, under 1 fF from IN to PRE
+
+* ---------------------------------------------------------------- bias mirrors
+XMB0  ibias  ibias vss vss sg13_hv_nmos w=10u  l=4u  $ 20 uA reference diode, gm/ID 5
+XMB1  pbias  ibias vss vss sg13_hv_nmos w=10u  l=4u  $ 20 uA into the PMOS diode
+XMB2  pcas   ibias vss vss sg13_hv_nmos w=2.5u l=4u  $ 5 uA into the PMOS cascode bias
+XMPB0 pbias  pbias vdd vdd sg13_hv_pmos w=10u  l=2u  $ PMOS reference diode
+XMPB1 ncas   pbias vdd vdd sg13_hv_pmos w=2.5u l=2u  $ 5 uA into the NMOS cascode bias
+XMNC0 ncas   ncas  vss vss sg13_hv_nmos w=1u   l=4u  $ Vgs of the cascode plus the sink's Vdsat
+XMPC0 pcas   pcas  vdd vdd sg13_hv_pmos w=1.5u l=4u  $ Vsg of the cascode plus the load's Vdsat
+
+* ---------------------------------------------------------------- input pair
+* Cgs near a third of the detector capacitance, gm/ID 18 for 2.6 mS at 150 uA
+XMT   tail   pbias vdd  vdd  sg13_hv_pmos w=150u  l=2u  ng=6  $ 300 uA tail
+XM1   fold1  in     tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ inverting input
+XM2   fold2  vref_f tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ reference input
+
+* ---------------------------------------------------------------- folded cascode
+XMN1  fold1  ibias vss   vss sg13_hv_nmos w=100u l=4u ng=4  $ 200 uA sink, low gm for noise
+XMN2  fold2  ibias vss   vss sg13_hv_nmos w=100u l=4u ng=4  $ 200 uA sink, low gm for noise
+XMC1  outa   ncas  fold1 vss sg13_hv_nmos w=20u  l=0.5u  $ cascode, 50 uA
+XMC2  mirror ncas  fold2 vss sg13_hv_nmos w=20u  l=0.5u  $ cascode, 50 uA
+XMPC1 outa   pcas  load1 vdd sg13_hv_pmos w=20u  l=1u  $ load cascode
+XMPC2 mirror pcas  load2 vdd sg13_hv_pmos w=20u  l=1u  $ load cascode
+XMP1  load1  mirror vdd  vdd sg13_hv_pmos w=20u  l=2u  $ wide-swing mirror load
+XMP2  load2  mirror vdd  vdd sg13_hv_pmos w=20u  l=2u  $ wide-swing mirror load
+
+* ---------------------------------------------------------------- compensation
+* Range B runs on the fixed capacitor alone for a fast loop; range A adds 4 pF
+* because its feedback factor is ten times larger.
+XCCB  outa   vss  cap_cmim w=16.3u l=16.3u  $ 0.4 pF, range B
+XCCA  outa   comp cap_cmim w=51.6u l=51.6u  $ 4 pF, range A
+XMSC  comp   range_a vss vss sg13_hv_nmos w=10u l=0.45u  $ compensation switch
+
+* ---------------------------------------------------------------- follower
+XMSF  vdd    outa  pre vss sg13_hv_nmos w=50u  l=0.5u ng=5  $ gm 1.5 mS into Cd and Cf
+XMSB  pre    ibias vss vss sg13_hv_nmos w=50u  l=4u  ng=2  $ 100 uA follower sink
+
+* ---------------------------------------------------------------- feedback units
+* Top plates on IN, bottom plates on the low-impedance side. The switched
+* group's bottom plates go to VREF in range B, so they carry no charge when
+* they are switched in.
+XCF1  in  pre  cap_cmim w=8.165u l=8.165u  $ range B unit
+XCF2  in  pre  cap_cmim w=8.165u l=8.165u  $ range B unit
+XCF3  in  cfsw cap_cmim w=8.165u l=8.165u
+XCF4  in  cfsw cap_cmim w=8.165u l=8.165u
+XCF5  in  cfsw cap_cmim w=8.165u l=8.165u
+XCF6  in  cfsw cap_cmim w=8.165u l=8.165u
+XCF7  in  cfsw cap_cmim w=8.165u l=8.165u
+XCF8  in  cfsw cap_cmim w=8.165u l=8.165u
+XCF9  in  cfsw cap_cmim w=8.165u l=8.165u
+XCF10 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF11 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF12 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF13 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF14 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF15 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF16 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF17 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF18 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF19 in  cfsw cap_cmim w=8.165u l=8.165u
+XCF20 in  cfsw cap_cmim w=8.165u l=8.165u
+XMSA  cfsw range_a pre  vss sg13_hv_nmos w=20u l=0.45u ng=2  $ 1.8 pF to PRE, few hundred ohm
+XMSR  cfsw range_b vref vss sg13_hv_nmos w=5u  l=0.45u  $ parks the group at VREF
+
+* ---- estimated wire loads (remove when drawn)
+CW1 in    vss 30f
+CW2 pre   vss 50f
+CW3 outa  vss 20f
+CW4 fold1 vss 20f
+CW5 fold2 vss 20f
+CW6 cfsw  vss 30f
+.ends preamp

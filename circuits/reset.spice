@@ -1,0 +1,60 @@
+* =============================================================================
+* reset.spice    compensated continuous reset with leakage servo
+* =============================================================================
+.subckt reset in pre vref range_b ibias vg vdd vss
+
+* ---------------------------------------------------------------- range logic
+XMRN range_a range_b vss vss sg13_hv_nmos w=1u l=0.45u  $ minimum inverter
+XMRP range_a range_b vdd vdd sg13_hv_pmos w=2u l=0.4u  $ minimum inverter
+
+* ---------------------------------------------------------------- current references
+XMR0  ibias  ibias vss vss sg13_hv_nmos w=10u  l=2u  $ 1 uA diode, 200 nA per square
+XMR1  vgref  ibias vss vss sg13_hv_nmos w=0.5u l=40u  $ 2.5 nA replica sink, same density
+XMR2  sref   ibias vss vss sg13_hv_nmos w=0.5u l=20u  $ 5 nA into the servo tail diode
+XMR3  bref   ibias vss vss sg13_hv_nmos w=10u  l=2u  $ 1 uA into the buffer tail diode
+XMP0  sref   sref  vdd vdd sg13_hv_pmos w=4u   l=2u  $ weak-inversion diode
+XMP1  stail  sref  vdd vdd sg13_hv_pmos w=0.5u l=10u  $ 125 pA servo tail
+XMP2  bref   bref  vdd vdd sg13_hv_pmos w=10u  l=2u  $ buffer tail diode
+XMP3  btail  bref  vdd vdd sg13_hv_pmos w=5u   l=2u  $ 0.5 uA buffer tail
+
+* ---------------------------------------------------------------- gate replica
+* Ten units in parallel carry ten unit currents at the Mf operating point
+* (source and well at VREF), so the unit conductance is 2.5 nA / 10 / Ut.
+* The unit groups use m= because ngspice finds no operating point with every
+* weak-inversion unit a separate instance, so each group is one mismatch draw.
+XMQ   vgref vgref vref vref sg13_hv_pmos w=0.5u l=20u m=10  $ ten units
+
+* ---------------------------------------------------------------- gate buffer
+* A follower drives the 70 unit gates, so the charge of the 18 switched gates
+* at a range change is removed in microseconds. Its offset is common to Mf and
+* Mz and moves only the decay constant, not the cancellation.
+XMBA  bmir  vgref btail btail sg13_hv_pmos w=10u l=2u  $ + input
+XMBB  vg    vg    btail btail sg13_hv_pmos w=10u l=2u  $ - input, unity feedback
+XMBC  bmir  bmir  vss   vss   sg13_hv_nmos w=20u l=2u  $ wide, saturates near 0.1 V
+XMBD  vg    bmir  vss   vss   sg13_hv_nmos w=20u l=2u  $ wide, saturates near 0.1 V
+
+* ---------------------------------------------------------------- reset units
+* One unit for each 0.1 pF feedback unit, wells on PRE. Units 3 to 20 are
+* off in range B with their gates at VDD.
+XMFB  in pre vg   vref sg13_hv_pmos w=0.5u l=20u m=2   $ two range B units
+XMFA  in pre gsw  vref sg13_hv_pmos w=0.5u l=20u m=18  $ eighteen range A units
+XMGN  gsw range_a vg  vss sg13_hv_nmos w=2u l=0.45u  $ passes the gate bias in range A
+XMGP  gsw range_a vdd vdd sg13_hv_pmos w=2u l=0.4u  $ turns the group off in range B
+
+* ---------------------------------------------------------------- leakage servo
+* Compares PRE with IN, so the units carry no DC current whatever the
+* preamplifier's offset, and sinks the detector leakage at IN.
+XMSA  smir  in  stail stail sg13_hv_pmos w=2u   l=10u  $ 62 pA, gm 2 nS
+XMSB  sint  pre stail stail sg13_hv_pmos w=2u   l=10u  $ 62 pA, gm 2 nS
+XMSC  smir  smir vss  vss   sg13_hv_nmos w=1u   l=10u  $ mirror load
+XMSD  sint  smir vss  vss   sg13_hv_nmos w=1u   l=10u  $ mirror load
+XCS   sint  vss  cap_cmim w=57.7u l=57.7u  $ 5 pF integrator
+XMSK  in    sint vss  vss   sg13_hv_nmos w=0.5u l=20u  $ leakage sink
+
+* ---- estimated wire loads (remove when drawn)
+CW1 in    vss 10f
+CW2 pre   vss 20f
+CW3 vg    vss 50f
+CW4 gsw   vss 30f
+CW5 vgref vss 10f
+.ends reset
