@@ -2,7 +2,6 @@ whole channel event sequence, both ranges
 * =============================================================================
 * channel.spice    event sequence through the whole channel
 * =============================================================================
-.option method=gear reltol=1e-4
 .include circuits/docafe.spice
 .include benches/detector.spice
 
@@ -41,7 +40,7 @@ if bad
   quit 1
 end
 
-tran 10n 370u
+tran 50n 370u
 let half = v(vdd)[0] / 2
 compose starts values 10e-6 70e-6 130e-6 190e-6 310e-6
 compose want_lo values 0 1 1 1 1

@@ -5,7 +5,6 @@ equivalent noise charge in both ranges
 * The detector's 2qI noise is a diode's shot noise copied into IN. ngspice
 * has no noise in transient, so the gain per electron comes from a 10 fC
 * transient and the noise from .noise at the same operating point.
-.option method=gear reltol=1e-4
 .include circuits/docafe.spice
 .include benches/detector.spice
 
@@ -41,7 +40,7 @@ if bad
 end
   noise v(out) iq dec 20 1k 100meg
   let noise_rms = onoise_total
-  tran 10n 20u
+  tran 50n 20u
   let base = -1
   let top = -1
   meas tran base find v(out) at=9.5u

@@ -2,7 +2,6 @@ idle supply power
 * =============================================================================
 * power.spice    idle supply power of the channel
 * =============================================================================
-.option method=gear reltol=1e-4
 .include circuits/docafe.spice
 .include benches/detector.spice
 
@@ -31,7 +30,7 @@ if bad
   quit 1
 end
 
-tran 10n 20u
+tran 50n 20u
 let supply = -1
 meas tran supply avg i(vdd) from=10u to=20u
 let power_mw = -1000 * supply * v(vdd)[0]

@@ -2,18 +2,14 @@ charge preamplifier alone, open loop
 * =============================================================================
 * preamp_block.spice    preamp open-loop transfer and supply current
 * =============================================================================
-* The reset gate line is held at its typical level by a source, because the
-* reset block is not part of this bench.
-.option method=gear reltol=1e-4
 
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
 Vrb   range_b 0 0
-Vg    vg 0 0.33
 Ipre  vdd ib_pre 20u
 Vin   in 0 0.9
-Xpre  in pre vref vg range_b ib_pre vdd 0 preamp
+Xpre  in pre vref range_b ib_pre vdd 0 preamp
 Cpre  pre 0 5p
 
 .control

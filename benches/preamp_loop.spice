@@ -7,7 +7,6 @@ charge preamplifier open-loop gain and loop margin
 * load. The inductor closes the loop at DC only. The loop gain is that gain
 * times the capacitive feedback factor Cf / (Cf + Cin), with Cin the detector
 * and 3 pF of input pair, an estimate until the loop is broken inside the cell.
-.option method=gear reltol=1e-4
 .include circuits/docafe.spice
 .param range_select = 0
 

@@ -2,7 +2,6 @@ range B gain over range A gain
 * =============================================================================
 * ratio.spice    gain ratio of the two ranges
 * =============================================================================
-.option method=gear reltol=1e-4
 .include circuits/docafe.spice
 .include benches/detector.spice
 
@@ -21,35 +20,44 @@ Xdut  in out disc_lo disc_hi vth_lo vth_hi vref range_b vdd 0 docafe
 Cout  out     0 2p
 Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f
-Vrb   rb_s   0 pwl(0 0 60u 0 60.01u {vdd})
+Vrb   rb_s   0 {range_select * vdd}
 Rrb   rb_s   range_b 1k
+.param range_select = 0
+.param q_event = 100
 
-* ---- 100 fC in range A, 20 fC in range B after the 50 us blanking
-Iq 0 in pwl(0 0 10u 0 10.005u 5u 10.015u 5u 10.02u 0 120u 0 120.005u 1u 120.015u 1u 120.02u 0)
+* ---- 100 fC in range A, then 20 fC in range B, each from its own operating point
+Iq 0 in pwl(0 0 5u 0 5.005u {q_event*50e-9} 5.015u {q_event*50e-9} 5.02u 0)
 
 .control
-op
-let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
-if bad
-  echo "no valid operating point (IN or PRE away from VREF)"
-  quit 1
+foreach range 0 1
+  alterparam range_select = $range
+  if $range gt 0
+    alterparam q_event = 20
+  else
+    alterparam q_event = 100
+  end
+  reset
+  op
+  let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
+  if bad
+    echo "no valid operating point (IN or PRE away from VREF)"
+    quit 1
+  end
+  tran 50n 15u
+  let base = -1
+  let top = -1
+  meas tran base find v(out) at=4.5u
+  meas tran top max v(out) from=5u to=13u
+  if (base lt 0) or (top lt 0)
+    echo "ratio: peak measure failed"
+    quit 1
+  end
+  if $range gt 0
+    let gain_b = (top - base) / 20
+  else
+    let gain_a = (top - base) / 100
+  end
 end
-
-tran 10n 140u
-let base_a = -1
-let top_a = -1
-let base_b = -1
-let top_b = -1
-meas tran base_a find v(out) at=9.5u
-meas tran top_a max v(out) from=10u to=18u
-meas tran base_b find v(out) at=119.5u
-meas tran top_b max v(out) from=120u to=128u
-if (base_a lt 0) or (top_a lt 0) or (base_b lt 0) or (top_b lt 0)
-  echo "ratio: peak measure failed"
-  quit 1
-end
-let gain_a = (top_a - base_a) / 100
-let gain_b = (top_b - base_b) / 20
 let gain_ratio = gain_b / gain_a
 print gain_ratio
 .endc

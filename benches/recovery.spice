@@ -2,7 +2,6 @@ recovery after full-scale pulses in both ranges
 * =============================================================================
 * recovery.spice    residual from 10 us to 300 us after full scale
 * =============================================================================
-.option method=gear reltol=1e-4
 .include circuits/docafe.spice
 .include benches/detector.spice
 
@@ -21,35 +20,38 @@ Xdut  in out disc_lo disc_hi vth_lo vth_hi vref range_b vdd 0 docafe
 Cout  out     0 2p
 Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f
-Vrb   rb_s   0 pwl(0 0 320u 0 320.01u {vdd})
+Vrb   rb_s   0 {range_select * vdd}
 Rrb   rb_s   range_b 1k
+.param range_select = 0
+.param q_full = 400
 
-* ---- 400 fC in range A, 40 fC in range B
-Iq 0 in pwl(0 0 10u 0 10.005u 20u 10.015u 20u 10.02u 0 400u 0 400.005u 2u 400.015u 2u 400.02u 0)
+* ---- full scale, 400 fC in range A and 40 fC in range B, each from its own operating point
+Iq 0 in pwl(0 0 5u 0 5.005u {q_full*50e-9} 5.015u {q_full*50e-9} 5.02u 0)
 
 .control
-op
-let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
-if bad
-  echo "no valid operating point (IN or PRE away from VREF)"
-  quit 1
-end
-
-tran 10n 700u
-let worst = 0
-foreach start 10e-6 400e-6
-  let tb = $start - 0.5e-6
-  let tp = $start + 8e-6
-  let t1 = $start + 10e-6
-  let t2 = $start + 300e-6
+foreach range 0 1
+  alterparam range_select = $range
+  if $range gt 0
+    alterparam q_full = 40
+  else
+    alterparam q_full = 400
+  end
+  reset
+  op
+  let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
+  if bad
+    echo "no valid operating point (IN or PRE away from VREF)"
+    quit 1
+  end
+  tran 50n 305u
   let base = -1
   let top = -1
   let high = -1
   let low = -1
-  meas tran base find v(out) at=$&tb
-  meas tran top max v(out) from=$start to=$&tp
-  meas tran high max v(out) from=$&t1 to=$&t2
-  meas tran low min v(out) from=$&t1 to=$&t2
+  meas tran base find v(out) at=4.5u
+  meas tran top max v(out) from=5u to=13u
+  meas tran high max v(out) from=15u to=305u
+  meas tran low min v(out) from=15u to=305u
   if (base lt 0) or (top lt 0) or (high lt 0) or (low lt 0)
     echo "recovery: measure failed"
     quit 1
@@ -59,11 +61,10 @@ foreach start 10e-6 400e-6
   if base - low gt deviation
     let deviation = base - low
   end
-  let residual = 100 * deviation / amplitude
-  if $start lt 100e-6
-    let residual_a_pct = residual
+  if $range gt 0
+    let residual_b_pct = 100 * deviation / amplitude
   else
-    let residual_b_pct = residual
+    let residual_a_pct = 100 * deviation / amplitude
   end
 end
 print residual_a_pct residual_b_pct

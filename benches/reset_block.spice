@@ -4,7 +4,6 @@ reset decay constants, both ranges, 0 and 1 nA
 * =============================================================================
 * A 5 pF capacitor stands in for the shaper input on PRE. A small charge keeps
 * the reset units near Vds = 0, where the decay is exponential.
-.option method=gear reltol=1e-4
 .param range_select = 0
 .param leakage = 1n
 .param q_unit = 0.1u
@@ -14,7 +13,7 @@ Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
 Vrb   range_b 0 {range_select * vdd}
 Xbias ib_pre ib_rst ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
-Xpre  in pre vref vg range_b ib_pre vdd 0 preamp
+Xpre  in pre vref range_b ib_pre vdd 0 preamp
 Xrst  in pre vref range_b ib_rst vg vdd 0 reset
 Cdet  in  0 10p
 Ileak 0   in {leakage}
@@ -38,7 +37,7 @@ foreach range 0 1
       echo "reset_block: no valid operating point"
       quit 1
     end
-    tran 10n 80u
+    tran 50n 80u
     let base = -1
     let start = -1
     meas tran base find v(pre) at=9.5u

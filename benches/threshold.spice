@@ -2,10 +2,9 @@ discriminator threshold error over mismatch
 * =============================================================================
 * threshold.spice    firing charge of both comparators, range A
 * =============================================================================
-* Each transient carries one event near each threshold (10 us and 60 us).
+* Each transient carries one event near each threshold (3 us and 23 us).
 * The first run uses the nominal gain and gives the sample's own gain; the
 * next six halve a 24 fC bracket around the charge that this gain predicts.
-.option method=gear reltol=1e-4
 .include circuits/docafe.spice
 .include benches/detector.spice
 .param q_lo = 44
@@ -28,8 +27,8 @@ Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f
 Vrb   range_b 0 0
 
-Iq 0 in pwl(0 0 10u 0 10.005u {q_lo/20}u 10.015u {q_lo/20}u 10.02u 0
-+ 60u 0 60.005u {q_hi/20}u 60.015u {q_hi/20}u 60.02u 0)
+Iq 0 in pwl(0 0 3u 0 3.005u {q_lo*50e-9} 3.015u {q_lo*50e-9} 3.02u 0
++ 23u 0 23.005u {q_hi*50e-9} 23.015u {q_hi*50e-9} 23.02u 0)
 
 .control
 op
@@ -46,15 +45,15 @@ let low_lo = 0
 let low_hi = 0
 let step = 24
 while run < 7
-  tran 10n 100u
+  tran 50n 40u
   let top_lo = -1
   let top_hi = -1
   let fire_lo = -1
   let fire_hi = -1
-  meas tran top_lo max v(out) from=10u to=18u
-  meas tran top_hi max v(out) from=60u to=68u
-  meas tran fire_lo max v(disc_lo) from=10u to=40u
-  meas tran fire_hi max v(disc_hi) from=60u to=90u
+  meas tran top_lo max v(out) from=3u to=11u
+  meas tran top_hi max v(out) from=23u to=31u
+  meas tran fire_lo max v(disc_lo) from=3u to=20u
+  meas tran fire_hi max v(disc_hi) from=23u to=40u
   if (top_lo lt 0) or (top_hi lt 0) or (fire_lo lt 0) or (fire_hi lt 0)
     echo "threshold: measure failed"
     quit 1

@@ -2,7 +2,6 @@ range A transfer: gain and linearity
 * =============================================================================
 * transfer.spice    range A gain and peak linearity
 * =============================================================================
-.option method=gear reltol=1e-4
 .include circuits/docafe.spice
 .include benches/detector.spice
 
@@ -43,7 +42,7 @@ if bad
   quit 1
 end
 
-tran 10n 460u
+tran 50n 460u
 compose charges values 20 65 110 155 200 245 290 335 380
 let peaks = charges * 0
 let k = 0

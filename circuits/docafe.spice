@@ -3,7 +3,7 @@
 * =============================================================================
 .subckt docafe in out disc_lo disc_hi vth_lo vth_hi vref range_b vdd vss
 Xbias ib_pre ib_rst ib_ota ib_cmp_lo ib_cmp_hi vdd vss bias
-Xpre  in pre vref vg range_b ib_pre vdd vss preamp
+Xpre  in pre vref range_b ib_pre vdd vss preamp
 Xrst  in pre vref range_b ib_rst vg vdd vss reset
 Xsh   pre sum out vg vref vss shaper
 Xota  vref sum out ib_ota vdd vss gain_ota

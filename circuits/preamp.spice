@@ -1,38 +1,17 @@
 * =============================================================================
 * preamp.spice    folded-cascode charge preamplifier, two ranges
 * =============================================================================
-.subckt preamp in pre vref vg range_b ibias vdd vss
+.subckt preamp in pre vref range_b ibias vdd vss
 
 * ---------------------------------------------------------------- range logic
 XMRN range_a range_b vss vss sg13_hv_nmos w=1u   l=0.45u  $ minimum inverter
 XMRP range_a range_b vdd vdd sg13_hv_pmos w=2u   l=0.4u  $ minimum inverter
 
-* ---------------------------------------------------------------- VREF filter
-* Twenty reset units in series on the reset gate line make a 2 GOhm resistor
-* that tracks the reset. With 5 pF, R C^2 is 5e-14 ohm F^2, above the
-* 3.6e-14 that keeps the filter's parallel noise small. A zero-bias
-* pseudo-resistor was tried first and left the operating point unsolvable.
-XMV1  vref   vg vf1    vref sg13_hv_pmos w=0.5u l=20u
-XMV2  vf1    vg vf2    vref sg13_hv_pmos w=0.5u l=20u
-XMV3  vf2    vg vf3    vref sg13_hv_pmos w=0.5u l=20u
-XMV4  vf3    vg vf4    vref sg13_hv_pmos w=0.5u l=20u
-XMV5  vf4    vg vf5    vref sg13_hv_pmos w=0.5u l=20u
-XMV6  vf5    vg vf6    vref sg13_hv_pmos w=0.5u l=20u
-XMV7  vf6    vg vf7    vref sg13_hv_pmos w=0.5u l=20u
-XMV8  vf7    vg vf8    vref sg13_hv_pmos w=0.5u l=20u
-XMV9  vf8    vg vf9    vref sg13_hv_pmos w=0.5u l=20u
-XMV10 vf9    vg vf10   vref sg13_hv_pmos w=0.5u l=20u
-XMV11 vf10   vg vf11   vref sg13_hv_pmos w=0.5u l=20u
-XMV12 vf11   vg vf12   vref sg13_hv_pmos w=0.5u l=20u
-XMV13 vf12   vg vf13   vref sg13_hv_pmos w=0.5u l=20u
-XMV14 vf13   vg vf14   vref sg13_hv_pmos w=0.5u l=20u
-XMV15 vf14   vg vf15   vref sg13_hv_pmos w=0.5u l=20u
-XMV16 vf15   vg vf16   vref sg13_hv_pmos w=0.5u l=20u
-XMV17 vf16   vg vf17   vref sg13_hv_pmos w=0.5u l=20u
-XMV18 vf17   vg vf18   vref sg13_hv_pmos w=0.5u l=20u
-XMV19 vf18   vg vf19   vref sg13_hv_pmos w=0.5u l=20u
-XMV20 vf19   vg vref_f vref sg13_hv_pmos w=0.5u l=20u
-XCVF  vref_f vss cap_cmim w=57.7u l=57.7u  $ 5 pF filter
+* ---------------------------------------------------------------- VREF decoupling
+* The reference gate sits on the VREF pin itself. A 2 GOhm filter of 20 reset
+* units in series was tried first, and with it ngspice finds no operating
+* point for the channel.
+XCVF  vref vss cap_cmim w=57.7u l=57.7u  $ 5 pF on the pin
 
 * ---------------------------------------------------------------- loop clamp
 * Diode-connected NMOS between IN and PRE stay off within 0.6 V. They close
@@ -54,7 +33,7 @@ XMPC0 pcas   pcas  vdd vdd sg13_hv_pmos w=1.5u l=4u  $ Vsg of the cascode plus t
 * Cgs near a third of the detector capacitance, gm/ID 18 for 2.6 mS at 150 uA
 XMT   tail   pbias vdd  vdd  sg13_hv_pmos w=150u  l=2u  ng=6  $ 300 uA tail
 XM1   fold1  in     tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ inverting input
-XM2   fold2  vref_f tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ reference input
+XM2   fold2  vref   tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ reference input
 
 * ---------------------------------------------------------------- folded cascode
 XMN1  fold1  ibias vss   vss sg13_hv_nmos w=100u l=4u ng=4  $ 200 uA sink, low gm for noise

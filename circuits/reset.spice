@@ -24,22 +24,26 @@ XMP3  btail  bref  vdd vdd sg13_hv_pmos w=5u   l=2u  $ 0.5 uA buffer tail
 * weak-inversion unit a separate instance, so each group is one mismatch draw.
 XMQ   vgref vgref vref vref sg13_hv_pmos w=0.5u l=20u m=10  $ ten units
 
+XCQ   vgref vss cap_cmim w=36.5u l=36.5u  $ 2 pF, holds the replica gate against the buffer's kick
+
 * ---------------------------------------------------------------- gate buffer
 * A follower drives the 70 unit gates, so the charge of the 18 switched gates
 * at a range change is removed in microseconds. Its offset is common to Mf and
 * Mz and moves only the decay constant, not the cancellation.
-XMBA  bmir  vgref btail btail sg13_hv_pmos w=10u l=2u  $ + input
-XMBB  vg    vg    btail btail sg13_hv_pmos w=10u l=2u  $ - input, unity feedback
+XMBA  bmir  vgref btail btail sg13_hv_pmos w=2u  l=2u  $ + input, small so the tail's swing barely reaches the replica
+XMBB  vg    vg    btail btail sg13_hv_pmos w=2u  l=2u  $ - input, unity feedback
 XMBC  bmir  bmir  vss   vss   sg13_hv_nmos w=20u l=2u  $ wide, saturates near 0.1 V
 XMBD  vg    bmir  vss   vss   sg13_hv_nmos w=20u l=2u  $ wide, saturates near 0.1 V
 
 * ---------------------------------------------------------------- reset units
-* One unit for each 0.1 pF feedback unit, wells on PRE. Units 3 to 20 are
-* off in range B with their gates at VDD.
+* One unit for each 0.1 pF feedback unit, wells on VREF. Units 3 to 20 are
+* off in range B with their gates at VREF, where they conduct femtoamperes.
+* A gate swing to VDD was tried first and its 2.5 pC, coupled through the
+* gates to the wells and the pin, upset the loop at every range change.
 XMFB  in pre vg   vref sg13_hv_pmos w=0.5u l=20u m=2   $ two range B units
 XMFA  in pre gsw  vref sg13_hv_pmos w=0.5u l=20u m=18  $ eighteen range A units
 XMGN  gsw range_a vg  vss sg13_hv_nmos w=2u l=0.45u  $ passes the gate bias in range A
-XMGP  gsw range_a vdd vdd sg13_hv_pmos w=2u l=0.4u  $ turns the group off in range B
+XMGP  gsw range_a vref vdd sg13_hv_pmos w=2u l=0.4u  $ turns the group off in range B
 
 * ---------------------------------------------------------------- leakage servo
 * Compares PRE with IN, so the units carry no DC current whatever the
