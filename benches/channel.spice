@@ -26,11 +26,11 @@ Chi   disc_hi 0 50f
 * ---- charges: 20, 243.6, 266.3, 341.3 fC in range A, 20 fC in range B
 * 20 ns pulses with 5 ns edges, so the area is the peak current times 20 ns
 Iq 0 in pwl(0 0
-+ 10u 0 10.005u 1u 10.015u 1u 10.02u 0
-+ 70u 0 70.005u 12.18u 70.015u 12.18u 70.02u 0
-+ 130u 0 130.005u 13.315u 130.015u 13.315u 130.02u 0
-+ 190u 0 190.005u 17.065u 190.015u 17.065u 190.02u 0
-+ 310u 0 310.005u 1u 310.015u 1u 310.02u 0)
++ 10u 0 10.005u 1u 10.020u 1u 10.025u 0
++ 70u 0 70.005u 12.18u 70.020u 12.18u 70.025u 0
++ 130u 0 130.005u 13.315u 130.020u 13.315u 130.025u 0
++ 190u 0 190.005u 17.065u 190.020u 17.065u 190.025u 0
++ 310u 0 310.005u 1u 310.020u 1u 310.025u 0)
 
 .control
 op

@@ -26,9 +26,12 @@ Chi   disc_hi 0 50f
 Vrb   range_b 0 {range_select * vdd}
 .param range_select = 1
 
-Iq 0 in pwl(0 0 10u 0 10.005u 0.5u 10.015u 0.5u 10.02u 0)
+Iq 0 in pwl(0 0 10u 0 10.005u 0.5u 10.020u 0.5u 10.025u 0)
 
 .control
+* results live in the constant plot, so they outlast each analysis
+let enc_e = -1
+let enc_a_e = -1
 foreach range 1 0
   alterparam range_select = $range
   reset
@@ -55,6 +58,10 @@ end
   else
     let enc_a_e = noise_rms / volts_per_electron
   end
+end
+if (enc_e lt 0) or (enc_a_e lt 0)
+  echo "noise: a range gave no result"
+  quit 1
 end
 print enc_e enc_a_e
 .endc

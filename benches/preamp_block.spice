@@ -9,7 +9,7 @@ Rref  vref_s vref 1k
 Vrb   range_b 0 0
 Ipre  vdd ib_pre 20u
 Vin   in 0 0.9
-Xpre  in pre vref range_b ib_pre vdd 0 preamp
+Xpre  in pre prea vref range_b ib_pre vdd 0 preamp
 Cpre  pre 0 5p
 
 .control

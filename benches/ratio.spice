@@ -26,9 +26,12 @@ Rrb   rb_s   range_b 1k
 .param q_event = 100
 
 * ---- 100 fC in range A, then 20 fC in range B, each from its own operating point
-Iq 0 in pwl(0 0 5u 0 5.005u {q_event*50e-9} 5.015u {q_event*50e-9} 5.02u 0)
+Iq 0 in pwl(0 0 5u 0 5.005u {q_event*50e-9} 5.020u {q_event*50e-9} 5.025u 0)
 
 .control
+* results live in the constant plot, so they outlast each analysis
+let gain_a = -1
+let gain_b = -1
 foreach range 0 1
   alterparam range_select = $range
   if $range gt 0
@@ -57,6 +60,10 @@ foreach range 0 1
   else
     let gain_a = (top - base) / 100
   end
+end
+if (gain_a lt 0) or (gain_b lt 0)
+  echo "ratio: a range gave no result"
+  quit 1
 end
 let gain_ratio = gain_b / gain_a
 print gain_ratio

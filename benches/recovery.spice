@@ -26,9 +26,12 @@ Rrb   rb_s   range_b 1k
 .param q_full = 400
 
 * ---- full scale, 400 fC in range A and 40 fC in range B, each from its own operating point
-Iq 0 in pwl(0 0 5u 0 5.005u {q_full*50e-9} 5.015u {q_full*50e-9} 5.02u 0)
+Iq 0 in pwl(0 0 5u 0 5.005u {q_full*50e-9} 5.020u {q_full*50e-9} 5.025u 0)
 
 .control
+* results live in the constant plot, so they outlast each analysis
+let residual_a_pct = -1
+let residual_b_pct = -1
 foreach range 0 1
   alterparam range_select = $range
   if $range gt 0
@@ -66,6 +69,10 @@ foreach range 0 1
   else
     let residual_a_pct = 100 * deviation / amplitude
   end
+end
+if (residual_a_pct lt 0) or (residual_b_pct lt 0)
+  echo "recovery: a range gave no result"
+  quit 1
 end
 print residual_a_pct residual_b_pct
 .endc

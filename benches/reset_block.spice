@@ -13,8 +13,8 @@ Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
 Vrb   range_b 0 {range_select * vdd}
 Xbias ib_pre ib_rst ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
-Xpre  in pre vref range_b ib_pre vdd 0 preamp
-Xrst  in pre vref range_b ib_rst vg vdd 0 reset
+Xpre  in pre prea vref range_b ib_pre vdd 0 preamp
+Xrst  in pre prea vref range_b ib_rst vg vdd 0 reset
 Cdet  in  0 10p
 Ileak 0   in {leakage}
 Cpre  pre 0 5p
@@ -23,9 +23,14 @@ Rclo  ib_cmp_lo 0 100k
 Rchi  ib_cmp_hi 0 100k
 
 * 2 fC in range B and 20 fC in range A, 20 ns
-Iq 0 in pwl(0 0 10u 0 10.005u {q_unit*(1+9*(1-range_select))} 10.015u {q_unit*(1+9*(1-range_select))} 10.02u 0)
+Iq 0 in pwl(0 0 10u 0 10.005u {q_unit*(1+9*(1-range_select))} 10.020u {q_unit*(1+9*(1-range_select))} 10.025u 0)
 
 .control
+* results live in the constant plot, so they outlast each analysis
+let tau_a_0na_us = -1
+let tau_a_1na_us = -1
+let tau_b_0na_us = -1
+let tau_b_1na_us = -1
 foreach range 0 1
   foreach leak 0 1e-9
     alterparam range_select = $range
@@ -64,6 +69,10 @@ foreach range 0 1
       end
     end
   end
+end
+if (tau_a_0na_us lt 0) or (tau_a_1na_us lt 0) or (tau_b_0na_us lt 0) or (tau_b_1na_us lt 0)
+  echo "reset_block: a range gave no result"
+  quit 1
 end
 let tau_spread_1na_pct = 100 * abs(tau_b_1na_us - tau_a_1na_us) / tau_a_1na_us
 print tau_a_0na_us tau_a_1na_us tau_b_0na_us tau_b_1na_us tau_spread_1na_pct

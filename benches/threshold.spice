@@ -27,8 +27,8 @@ Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f
 Vrb   range_b 0 0
 
-Iq 0 in pwl(0 0 3u 0 3.005u {q_lo*50e-9} 3.015u {q_lo*50e-9} 3.02u 0
-+ 23u 0 23.005u {q_hi*50e-9} 23.015u {q_hi*50e-9} 23.02u 0)
+Iq 0 in pwl(0 0 3u 0 3.005u {q_lo*50e-9} 3.020u {q_lo*50e-9} 3.025u 0
++ 23u 0 23.005u {q_hi*50e-9} 23.020u {q_hi*50e-9} 23.025u 0)
 
 .control
 op

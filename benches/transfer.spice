@@ -24,15 +24,15 @@ Vrb   range_b 0 0
 
 * ---- nine charges from 20 to 380 fC, 50 us apart
 Iq 0 in pwl(0 0
-+ 10u 0 10.005u 1u 10.015u 1u 10.02u 0
-+ 60u 0 60.005u 3.25u 60.015u 3.25u 60.02u 0
-+ 110u 0 110.005u 5.5u 110.015u 5.5u 110.02u 0
-+ 160u 0 160.005u 7.75u 160.015u 7.75u 160.02u 0
-+ 210u 0 210.005u 10u 210.015u 10u 210.02u 0
-+ 260u 0 260.005u 12.25u 260.015u 12.25u 260.02u 0
-+ 310u 0 310.005u 14.5u 310.015u 14.5u 310.02u 0
-+ 360u 0 360.005u 16.75u 360.015u 16.75u 360.02u 0
-+ 410u 0 410.005u 19u 410.015u 19u 410.02u 0)
++ 10u 0 10.005u 1u 10.020u 1u 10.025u 0
++ 60u 0 60.005u 3.25u 60.020u 3.25u 60.025u 0
++ 110u 0 110.005u 5.5u 110.020u 5.5u 110.025u 0
++ 160u 0 160.005u 7.75u 160.020u 7.75u 160.025u 0
++ 210u 0 210.005u 10u 210.020u 10u 210.025u 0
++ 260u 0 260.005u 12.25u 260.020u 12.25u 260.025u 0
++ 310u 0 310.005u 14.5u 310.020u 14.5u 310.025u 0
++ 360u 0 360.005u 16.75u 360.020u 16.75u 360.025u 0
++ 410u 0 410.005u 19u 410.020u 19u 410.025u 0)
 
 .control
 op
@@ -65,9 +65,10 @@ end
 * least-squares line through the nine peaks
 let qm = mean(charges)
 let pm = mean(peaks)
-let gain_mv_fc = sum((charges - qm) * (peaks - pm)) / sum((charges - qm) * (charges - qm))
+let gain_mv_fc = mean((charges - qm) * (peaks - pm)) / mean((charges - qm) * (charges - qm))
 let offset = pm - gain_mv_fc * qm
 let inl_pct = 100 * vecmax(abs(peaks - offset - gain_mv_fc * charges)) / (gain_mv_fc * 400)
+print peaks
 print gain_mv_fc inl_pct
 .endc
 .end

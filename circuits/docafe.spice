@@ -3,9 +3,9 @@
 * =============================================================================
 .subckt docafe in out disc_lo disc_hi vth_lo vth_hi vref range_b vdd vss
 Xbias ib_pre ib_rst ib_ota ib_cmp_lo ib_cmp_hi vdd vss bias
-Xpre  in pre vref range_b ib_pre vdd vss preamp
-Xrst  in pre vref range_b ib_rst vg vdd vss reset
-Xsh   pre sum out vg vref vss shaper
+Xpre  in pre prea vref range_b ib_pre vdd vss preamp
+Xrst  in pre prea vref range_b ib_rst vg vdd vss reset
+Xsh   pre sum out vg vss shaper
 Xota  vref sum out ib_ota vdd vss gain_ota
 Xlo   out vth_lo disc_lo ib_cmp_lo vdd vss comparator
 Xhi   out vth_hi disc_hi ib_cmp_hi vdd vss comparator

@@ -1,16 +1,16 @@
 * =============================================================================
 * preamp.spice    folded-cascode charge preamplifier, two ranges
 * =============================================================================
-.subckt preamp in pre vref range_b ibias vdd vss
+.subckt preamp in pre prea vref range_b ibias vdd vss
 
 * ---------------------------------------------------------------- range logic
 XMRN range_a range_b vss vss sg13_hv_nmos w=1u   l=0.45u  $ minimum inverter
 XMRP range_a range_b vdd vdd sg13_hv_pmos w=2u   l=0.4u  $ minimum inverter
 
 * ---------------------------------------------------------------- VREF decoupling
-* The reference gate sits on the VREF pin itself. A 2 GOhm filter of 20 reset
-* units in series was tried first, and with it ngspice finds no operating
-* point for the channel.
+* The reference gate sits on the VREF pin. ngspice finds no operating point
+* for the channel with a pseudo-resistor filter in front of it (see the
+* operating-point note), so the filter is not built yet.
 XCVF  vref vss cap_cmim w=57.7u l=57.7u  $ 5 pF on the pin
 
 * ---------------------------------------------------------------- loop clamp
@@ -62,26 +62,26 @@ XMSB  pre    ibias vss vss sg13_hv_nmos w=50u  l=4u  ng=2  $ 100 uA follower sin
 * they are switched in.
 XCF1  in  pre  cap_cmim w=8.165u l=8.165u  $ range B unit
 XCF2  in  pre  cap_cmim w=8.165u l=8.165u  $ range B unit
-XCF3  in  cfsw cap_cmim w=8.165u l=8.165u
-XCF4  in  cfsw cap_cmim w=8.165u l=8.165u
-XCF5  in  cfsw cap_cmim w=8.165u l=8.165u
-XCF6  in  cfsw cap_cmim w=8.165u l=8.165u
-XCF7  in  cfsw cap_cmim w=8.165u l=8.165u
-XCF8  in  cfsw cap_cmim w=8.165u l=8.165u
-XCF9  in  cfsw cap_cmim w=8.165u l=8.165u
-XCF10 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF11 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF12 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF13 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF14 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF15 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF16 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF17 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF18 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF19 in  cfsw cap_cmim w=8.165u l=8.165u
-XCF20 in  cfsw cap_cmim w=8.165u l=8.165u
-XMSA  cfsw range_a pre  vss sg13_hv_nmos w=20u l=0.45u ng=2  $ 1.8 pF to PRE, few hundred ohm
-XMSR  cfsw range_b vref vss sg13_hv_nmos w=5u  l=0.45u  $ parks the group at VREF
+XCF3  in  prea cap_cmim w=8.165u l=8.165u
+XCF4  in  prea cap_cmim w=8.165u l=8.165u
+XCF5  in  prea cap_cmim w=8.165u l=8.165u
+XCF6  in  prea cap_cmim w=8.165u l=8.165u
+XCF7  in  prea cap_cmim w=8.165u l=8.165u
+XCF8  in  prea cap_cmim w=8.165u l=8.165u
+XCF9  in  prea cap_cmim w=8.165u l=8.165u
+XCF10 in  prea cap_cmim w=8.165u l=8.165u
+XCF11 in  prea cap_cmim w=8.165u l=8.165u
+XCF12 in  prea cap_cmim w=8.165u l=8.165u
+XCF13 in  prea cap_cmim w=8.165u l=8.165u
+XCF14 in  prea cap_cmim w=8.165u l=8.165u
+XCF15 in  prea cap_cmim w=8.165u l=8.165u
+XCF16 in  prea cap_cmim w=8.165u l=8.165u
+XCF17 in  prea cap_cmim w=8.165u l=8.165u
+XCF18 in  prea cap_cmim w=8.165u l=8.165u
+XCF19 in  prea cap_cmim w=8.165u l=8.165u
+XCF20 in  prea cap_cmim w=8.165u l=8.165u
+XMSA  prea range_a pre  vss sg13_hv_nmos w=20u l=0.45u ng=2  $ 1.8 pF to PRE, few hundred ohm
+XMSR  prea range_b vref vss sg13_hv_nmos w=5u  l=0.45u  $ parks the group at VREF
 
 * ---- estimated wire loads (remove when drawn)
 CW1 in    vss 30f
@@ -89,5 +89,5 @@ CW2 pre   vss 50f
 CW3 outa  vss 20f
 CW4 fold1 vss 20f
 CW5 fold2 vss 20f
-CW6 cfsw  vss 30f
+CW6 prea  vss 30f
 .ends preamp

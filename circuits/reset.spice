@@ -1,7 +1,7 @@
 * =============================================================================
 * reset.spice    compensated continuous reset with leakage servo
 * =============================================================================
-.subckt reset in pre vref range_b ibias vg vdd vss
+.subckt reset in pre prea vref range_b ibias vg vdd vss
 
 * ---------------------------------------------------------------- range logic
 XMRN range_a range_b vss vss sg13_hv_nmos w=1u l=0.45u  $ minimum inverter
@@ -36,14 +36,16 @@ XMBC  bmir  bmir  vss   vss   sg13_hv_nmos w=20u l=2u  $ wide, saturates near 0.
 XMBD  vg    bmir  vss   vss   sg13_hv_nmos w=20u l=2u  $ wide, saturates near 0.1 V
 
 * ---------------------------------------------------------------- reset units
-* One unit for each 0.1 pF feedback unit, wells on VREF. Units 3 to 20 are
-* off in range B with their gates at VREF, where they conduct femtoamperes.
-* A gate swing to VDD was tried first and its 2.5 pC, coupled through the
-* gates to the wells and the pin, upset the loop at every range change.
-XMFB  in pre vg   vref sg13_hv_pmos w=0.5u l=20u m=2   $ two range B units
-XMFA  in pre gsw  vref sg13_hv_pmos w=0.5u l=20u m=18  $ eighteen range A units
+* One unit for each 0.1 pF feedback unit. Units 3 to 20 sit on the switched
+* node of their capacitors (PRE in range A, VREF in range B), wells included,
+* so that in range B their IN diffusions load IN and not IN to PRE. They are
+* off in range B with their gates at VDD. Wells on VREF were tried and made
+* the range B loop oscillate, because the well capacitance feeds PRE back
+* into the reference input through the pin.
+XMFB  in vg  pre  pre sg13_hv_pmos w=0.5u l=20u m=2   $ two range B units
+XMFA  in gsw prea prea sg13_hv_pmos w=0.5u l=20u m=18  $ eighteen range A units
 XMGN  gsw range_a vg  vss sg13_hv_nmos w=2u l=0.45u  $ passes the gate bias in range A
-XMGP  gsw range_a vref vdd sg13_hv_pmos w=2u l=0.4u  $ turns the group off in range B
+XMGP  gsw range_a vdd  vdd sg13_hv_pmos w=2u l=0.4u  $ turns the group off in range B
 
 * ---------------------------------------------------------------- leakage servo
 * Compares PRE with IN, so the units carry no DC current whatever the

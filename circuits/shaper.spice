@@ -1,7 +1,7 @@
 * =============================================================================
 * shaper.spice    pole-zero network and CR-RC passives
 * =============================================================================
-.subckt shaper pre sum out vg vref vss
+.subckt shaper pre sum out vg vss
 
 * ---------------------------------------------------------------- pole-zero cancellation
 * Cd and Mz are 50 feedback units each (5 pF and 50 reset units on the reset
@@ -59,7 +59,7 @@ XCD47  cancel pre cap_cmim w=8.165u l=8.165u
 XCD48  cancel pre cap_cmim w=8.165u l=8.165u
 XCD49  cancel pre cap_cmim w=8.165u l=8.165u
 XCD50  cancel pre cap_cmim w=8.165u l=8.165u
-XMZ  cancel pre vg vref sg13_hv_pmos w=0.5u l=20u m=50  $ 50 units, 2 MOhm at Vds = 0
+XMZ  cancel vg pre pre sg13_hv_pmos w=0.5u l=20u m=50  $ 50 units, 2 MOhm at Vds = 0
 XMK1 cancel cancel pre    vss sg13_hv_nmos w=0.5u l=0.5u  $ same clamp as the preamp's, keeps
 XMK2 pre    pre    cancel vss sg13_hv_nmos w=0.5u l=0.5u  $ Mz's network the mirror of Mf's
 

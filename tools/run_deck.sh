@@ -28,7 +28,7 @@ root=$(pwd)
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   for cell in "$@"; do echo ".include $root/$cell"; done
-  tail -n +2 "$deck" | sed "s#^\.include circuits/#.include $root/circuits/#"
+  tail -n +2 "$deck" | sed -e "s#^\.include circuits/#.include $root/circuits/#" -e "s#^\.include benches/#.include $root/benches/#"
 } > "$rundir/run.sp"
 cp "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$rundir/.spiceinit"
 echo "set num_threads=1" >> "$rundir/.spiceinit"
