@@ -41,6 +41,10 @@ if bad
 end
 
 tran 50n 370u
+if time[length(time) - 1] lt 370e-6 * 0.999
+  echo "channel: transient stopped early"
+  quit 1
+end
 let half = v(vdd)[0] / 2
 compose starts values 10e-6 70e-6 130e-6 190e-6 310e-6
 compose want_lo values 0 1 1 1 1

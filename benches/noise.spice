@@ -26,7 +26,7 @@ Chi   disc_hi 0 50f
 Vrb   range_b 0 {range_select * vdd}
 .param range_select = 1
 
-Iq 0 in pwl(0 0 10u 0 10.005u 0.5u 10.020u 0.5u 10.025u 0)
+Iq 0 in dc 0 ac 1 pwl(0 0 10u 0 10.005u 0.5u 10.020u 0.5u 10.025u 0)
 
 .control
 * results live in the constant plot, so they outlast each analysis
@@ -44,6 +44,10 @@ end
   noise v(out) iq dec 20 1k 100meg
   let noise_rms = onoise_total
   tran 50n 20u
+  if time[length(time) - 1] lt 20e-6 * 0.999
+    echo "noise: transient stopped early"
+    quit 1
+  end
   let base = -1
   let top = -1
   meas tran base find v(out) at=9.5u

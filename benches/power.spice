@@ -31,6 +31,10 @@ if bad
 end
 
 tran 50n 20u
+if time[length(time) - 1] lt 20e-6 * 0.999
+  echo "power: transient stopped early"
+  quit 1
+end
 let supply = -1
 meas tran supply avg i(vdd) from=10u to=20u
 let power_mw = -1000 * supply * v(vdd)[0]

@@ -47,6 +47,10 @@ foreach range 0 1
     quit 1
   end
   tran 50n 15u
+  if time[length(time) - 1] lt 15e-6 * 0.999
+    echo "ratio: transient stopped early"
+    quit 1
+  end
   let base = -1
   let top = -1
   meas tran base find v(out) at=4.5u

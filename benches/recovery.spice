@@ -47,6 +47,10 @@ foreach range 0 1
     quit 1
   end
   tran 50n 305u
+  if time[length(time) - 1] lt 305e-6 * 0.999
+    echo "recovery: transient stopped early"
+    quit 1
+  end
   let base = -1
   let top = -1
   let high = -1

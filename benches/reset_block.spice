@@ -43,6 +43,10 @@ foreach range 0 1
       quit 1
     end
     tran 50n 80u
+    if time[length(time) - 1] lt 80e-6 * 0.999
+      echo "reset_block: transient stopped early"
+      quit 1
+    end
     let base = -1
     let start = -1
     meas tran base find v(pre) at=9.5u

@@ -43,6 +43,10 @@ if bad
 end
 
 tran 50n 460u
+if time[length(time) - 1] lt 460e-6 * 0.999
+  echo "transfer: transient stopped early"
+  quit 1
+end
 compose charges values 20 65 110 155 200 245 290 335 380
 let peaks = charges * 0
 let k = 0
