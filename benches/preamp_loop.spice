@@ -25,11 +25,29 @@ Vac   drive 0 dc 0 ac 1
 Cout  out 0 2p
 
 .control
+* loop state in the constant plot, so it outlasts each analysis
+let op_off = 1
 let worst_pm = 1000
 foreach range 0 1
   alterparam range_select = $range
   reset
-  op
+  * operating point, again with a larger gmin while ngspice's transient
+  * fallback leaves the reset gate line off its replica
+  let op_off = 1
+  foreach op_gmin 1e-15 1e-13 3e-13 1e-12 3e-12
+    if op_off gt 0.015
+      reset
+      option gmin=$op_gmin abstol=1e-14
+      op
+      let op_off = abs(v(xdut.vg) - v(xdut.xrst.vgref))
+    end
+  end
+  * ngspice's transient fallback for the operating point can leave the reset
+  * gate line and the servo unsettled, which gave wrong figures
+  if abs(v(xdut.vg) - v(xdut.xrst.vgref)) gt 0.015
+    echo "preamp_loop: operating point unsettled (reset gate line off its replica)"
+    quit 1
+  end
   ac dec 20 1 1g
   let gain = v(xdut.pre) / v(in)
   let open_db = db(gain)

@@ -29,6 +29,11 @@ Rrb   rb_s   range_b 1k
 Iq 0 in pwl(0 0 5u 0 5.005u {q_event*50e-9} 5.020u {q_event*50e-9} 5.025u 0)
 
 .control
+* loop state in the constant plot, so it outlasts each analysis
+let op_off = 1
+let t_good = 0
+let t_end = -1
+let t_start_off = 1
 * results live in the constant plot, so they outlast each analysis
 let gain_a = -1
 let gain_b = -1
@@ -40,15 +45,57 @@ foreach range 0 1
     alterparam q_event = 100
   end
   reset
-  op
+  * operating point, again with a larger gmin while ngspice's transient
+  * fallback leaves the reset gate line off its replica
+  let op_off = 1
+  foreach op_gmin 1e-15 1e-13 3e-13 1e-12 3e-12
+    if op_off gt 0.015
+      reset
+      option gmin=$op_gmin abstol=1e-14
+      op
+      let op_off = abs(v(xdut.vg) - v(xdut.xrst.vgref))
+    end
+  end
   let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
   if bad
     echo "no valid operating point (IN or PRE away from VREF)"
     quit 1
   end
-  tran 50n 15u
-  if time[length(time) - 1] lt 15e-6 * 0.999
-    echo "ratio: transient stopped early"
+  * ngspice's transient fallback for the operating point can leave the reset
+  * gate line and the servo unsettled, which gave wrong figures
+  if abs(v(xdut.vg) - v(xdut.xrst.vgref)) gt 0.015
+    echo "ratio: operating point unsettled (reset gate line off its replica)"
+    quit 1
+  end
+  * transient with 7 ns steps, tried at abstol 1e-12 and then at 1e-14,
+  * whose own operating point is the one checked above, then with longer
+  * steps. With 20 ns steps about 1 % of the transients stopped with
+  * 'timestep too small' on VREF after an event or a comparator edge.
+  let t_good = 0
+  foreach t_try 1 2 3
+    if t_good eq 0
+      if $t_try eq 1
+        option abstol=1e-12
+      else
+        option abstol=1e-14
+      end
+      if $t_try eq 3
+        tran 50n 15u 0 20n
+      else
+        tran 50n 15u 0 7n
+      end
+      let t_end = -1
+      let t_end = time[length(time) - 1]
+      let t_start_off = 1
+      let t_start_off = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
+      let t_good = (t_end ge 15e-6 * 0.999) and (t_start_off le 0.015)
+      if t_good eq 0
+        echo "ratio: transient try $t_try stopped early or started unsettled"
+      end
+    end
+  end
+  if t_good eq 0
+    echo "ratio: transient stopped early or started unsettled in every try"
     quit 1
   end
   let base = -1

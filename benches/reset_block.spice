@@ -36,14 +36,34 @@ foreach range 0 1
     alterparam range_select = $range
     alterparam leakage = $leak
     reset
+    option abstol=1e-14
     op
     let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(pre) - v(vref)) gt 0.05)
     if bad
       echo "reset_block: no valid operating point"
       quit 1
     end
-    tran 50n 80u
-    if time[length(time) - 1] lt 80e-6 * 0.999
+    * steps of at most 20 ns: with 50 ns, large events at the fast corner and
+    * some mismatch samples ended in 'timestep too small' on VREF
+    * abstol 1e-12 in the transient: at the operating point's 1e-14, steps
+    * collapsed on VREF after comparator edges in some threshold samples;
+    * a sample's passes agreed within 2 ppm of charge at 1e-12
+    option abstol=1e-12
+    tran 50n 80u 0 20n
+    * the end time reached, -1 when the analysis made no points
+    let t_end = -1
+    let t_end = time[length(time) - 1]
+    if t_end lt 80e-6 * 0.999
+      * a stop has come from a step collapse on VREF after an event or a
+      * comparator edge, which 7 ns steps ran through in the runs tried, or
+      * from the operating point that the transient solves at the looser abstol
+      option abstol=1e-14
+      echo "reset_block: transient stopped early, rerun with 7 ns steps"
+      tran 50n 80u 0 7n
+      let t_end = -1
+      let t_end = time[length(time) - 1]
+    end
+    if t_end lt 80e-6 * 0.999
       echo "reset_block: transient stopped early"
       quit 1
     end

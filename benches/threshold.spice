@@ -5,8 +5,11 @@ discriminator threshold error over mismatch
 * Each transient carries one event near each threshold (2 us and 14 us). The
 * first pass, at the nominal charges, gives the sample's own gain and the
 * predicted firing charges. A secant search on the peak of each comparator
-* output, less VDD/2, then runs from the prediction, kept inside the bracket
-* once one is found, for at most seven transients in all.
+* output, less VDD/2, then runs from the prediction for at most seven
+* transients in all. Until a bracket is found a step is at most 3 fC, doubled
+* after each pass, because the comparator output is nearly a step in charge
+* and a secant across one side of it can jump far (seen as a 6800 fC error).
+* Inside the bracket a secant step that leaves it becomes the bracket's middle.
 .include circuits/docafe.spice
 .include benches/detector.spice
 .param q_lo = 44
@@ -33,6 +36,11 @@ Iq 0 in pwl(0 0 2u 0 2.005u {q_lo*50e-9} 2.020u {q_lo*50e-9} 2.025u 0
 + 14u 0 14.005u {q_hi*50e-9} 14.020u {q_hi*50e-9} 14.025u 0)
 
 .control
+* loop state in the constant plot, so it outlasts each analysis
+let op_off = 1
+let t_good = 0
+let t_end = -1
+let t_start_off = 1
 * search state lives in the constant plot, so it outlasts each analysis
 let now_q_lo = 44
 let old_q_lo = 0
@@ -55,17 +63,61 @@ let next_q_hi = 0
 let span_lo = 1.054 - 0.9
 let span_hi = 1.964 - 0.9
 let pass = 0
+* largest step before a bracket is found, doubled after each pass
+let step_cap = 3
 
 while pass lt 7
-  op
+  * operating point, again with a larger gmin while ngspice's transient
+  * fallback leaves the reset gate line off its replica
+  let op_off = 1
+  foreach op_gmin 1e-15 1e-13 3e-13 1e-12 3e-12
+    if op_off gt 0.015
+      reset
+      option gmin=$op_gmin abstol=1e-14
+      op
+      let op_off = abs(v(xdut.vg) - v(xdut.xrst.vgref))
+    end
+  end
   let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
   if bad
     echo "threshold: no valid operating point (IN or PRE away from VREF)"
     quit 1
   end
-  tran 50n 26u
-  if time[length(time) - 1] lt 26e-6 * 0.999
-    echo "threshold: transient stopped early"
+  * ngspice's transient fallback for the operating point can leave the reset
+  * gate line and the servo unsettled, which gave wrong figures
+  if abs(v(xdut.vg) - v(xdut.xrst.vgref)) gt 0.015
+    echo "threshold: operating point unsettled (reset gate line off its replica)"
+    quit 1
+  end
+  * transient with 7 ns steps, tried at abstol 1e-12 and then at 1e-14,
+  * whose own operating point is the one checked above, then with longer
+  * steps. With 20 ns steps about 1 % of the transients stopped with
+  * 'timestep too small' on VREF after an event or a comparator edge.
+  let t_good = 0
+  foreach t_try 1 2 3
+    if t_good eq 0
+      if $t_try eq 1
+        option abstol=1e-12
+      else
+        option abstol=1e-14
+      end
+      if $t_try eq 3
+        tran 50n 26u 0 20n
+      else
+        tran 50n 26u 0 7n
+      end
+      let t_end = -1
+      let t_end = time[length(time) - 1]
+      let t_start_off = 1
+      let t_start_off = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
+      let t_good = (t_end ge 26e-6 * 0.999) and (t_start_off le 0.015)
+      if t_good eq 0
+        echo "threshold: transient try $t_try stopped early or started unsettled"
+      end
+    end
+  end
+  if t_good eq 0
+    echo "threshold: transient stopped early or started unsettled in every try"
     quit 1
   end
   let base = -1
@@ -105,15 +157,20 @@ while pass lt 7
     let next_q_lo = predicted_lo
   else
     let slope = (f_lo - old_f_lo) / (now_q_lo - old_q_lo + 1e-12)
-    if abs(slope) gt 1e-6
-      let next_q_lo = now_q_lo - f_lo / slope
-    else
-      let next_q_lo = now_q_lo + 2 - 4 * (f_lo gt 0)
-    end
+    let next_q_lo = now_q_lo - f_lo / (slope + 1e-12 * (slope eq 0))
     if (below_q_lo ge 0) and (above_q_lo ge 0)
+      * bracketed: the secant step, or the bracket's middle if it leaves the bracket
       if (next_q_lo le below_q_lo) or (next_q_lo ge above_q_lo)
-        let next_q_lo = below_q_lo - below_f_lo * (above_q_lo - below_q_lo) / (above_f_lo - below_f_lo)
+        let next_q_lo = (below_q_lo + above_q_lo) / 2
       end
+    else
+      * not bracketed yet: toward the threshold, by no more than the step cap
+      let dir = 1 - 2 * (f_lo gt 0)
+      let step = abs(next_q_lo - now_q_lo)
+      if ((next_q_lo - now_q_lo) * dir le 0) or (step gt step_cap)
+        let step = step_cap
+      end
+      let next_q_lo = now_q_lo + dir * step
     end
   end
   let old_q_lo = now_q_lo
@@ -131,20 +188,28 @@ while pass lt 7
     let next_q_hi = predicted_hi
   else
     let slope = (f_hi - old_f_hi) / (now_q_hi - old_q_hi + 1e-12)
-    if abs(slope) gt 1e-6
-      let next_q_hi = now_q_hi - f_hi / slope
-    else
-      let next_q_hi = now_q_hi + 2 - 4 * (f_hi gt 0)
-    end
+    let next_q_hi = now_q_hi - f_hi / (slope + 1e-12 * (slope eq 0))
     if (below_q_hi ge 0) and (above_q_hi ge 0)
+      * bracketed: the secant step, or the bracket's middle if it leaves the bracket
       if (next_q_hi le below_q_hi) or (next_q_hi ge above_q_hi)
-        let next_q_hi = below_q_hi - below_f_hi * (above_q_hi - below_q_hi) / (above_f_hi - below_f_hi)
+        let next_q_hi = (below_q_hi + above_q_hi) / 2
       end
+    else
+      * not bracketed yet: toward the threshold, by no more than the step cap
+      let dir = 1 - 2 * (f_hi gt 0)
+      let step = abs(next_q_hi - now_q_hi)
+      if ((next_q_hi - now_q_hi) * dir le 0) or (step gt step_cap)
+        let step = step_cap
+      end
+      let next_q_hi = now_q_hi + dir * step
     end
   end
   let old_q_hi = now_q_hi
   let old_f_hi = f_hi
 
+  if pass gt 0
+    let step_cap = 2 * step_cap
+  end
   let pass = pass + 1
   if pass lt 7
     let now_q_lo = next_q_lo

@@ -49,13 +49,27 @@ XMGP  gsw range_a vdd  vdd sg13_hv_pmos w=2u l=0.4u  $ turns the group off in ra
 
 * ---------------------------------------------------------------- leakage servo
 * Compares PRE with IN, so the units carry no DC current whatever the
-* preamplifier's offset, and sinks the detector leakage at IN.
-XMSA  smir  in  stail stail sg13_hv_pmos w=2u   l=10u  $ 62 pA, gm 2 nS
-XMSB  sint  pre stail stail sg13_hv_pmos w=2u   l=10u  $ 62 pA, gm 2 nS
+* preamplifier's offset, and sinks the detector leakage at IN. The pair's
+* wells are on VDD, not on the tail: with wells on the tail their gate-to-well
+* capacitances in series made the largest stray from IN to PRE (gain ratio
+* 9.05, decay constants of the two ranges 9 % apart; 9.61 and 2.7 % with wells
+* on VDD, runs at typical). A 2 pF tail capacitor did as well for the stray
+* but left the range B baseline 179 mV low 60 us after a range change, since
+* the 125 pA tail moves it so slowly.
+XMSA  smir  in  stail vdd   sg13_hv_pmos w=2u   l=10u  $ 62 pA, gm 2 nS
+XMSB  sint  pre stail vdd   sg13_hv_pmos w=2u   l=10u  $ 62 pA, gm 2 nS
 XMSC  smir  smir vss  vss   sg13_hv_nmos w=1u   l=10u  $ mirror load
 XMSD  sint  smir vss  vss   sg13_hv_nmos w=1u   l=10u  $ mirror load
 XCS   sint  vss  cap_cmim w=57.7u l=57.7u  $ 5 pF integrator
 XMSK  in    sint vss  vss   sg13_hv_nmos w=0.5u l=20u  $ leakage sink
+
+* ---------------------------------------------------------------- gate line decoupling
+* The gates of the 70 units couple to their wells on PRE. Without this
+* capacitor the gate line followed 80 % of a PRE step, so a large event
+* turned every unit on harder and range A compressed by 12 % at 380 fC.
+* With 20 pF the line follows 6 % of the step (run at typical), and range A
+* compresses by 4 %; the weak follower alone cannot hold it in 20 ns.
+XCVG  vg    vss cap_cmim w=115.4u l=115.4u  $ 20 pF, 10 pF left 10 % following
 
 * ---- estimated wire loads (remove when drawn)
 CW1 in    vss 10f

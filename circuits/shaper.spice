@@ -64,9 +64,12 @@ XMK1 cancel cancel pre    vss sg13_hv_nmos w=0.5u l=0.5u  $ same clamp as the pr
 XMK2 pre    pre    cancel vss sg13_hv_nmos w=0.5u l=0.5u  $ Mz's network the mirror of Mf's
 
 * ---------------------------------------------------------------- CR-RC
-* R1 is one 163 kOhm rhigh unit and R2 is 19 of them in series, so R2/R1 = 7e
-* holds over corners. C2 sets tau2 = R2 C2 = 0.75 us.
-XR1  cancel sum vss rhigh w=1u l=120u
+* R2 is 19 rhigh units of 120 um in series and R1 one unit of 124 um, so
+* R2/R1 holds over corners. R1 is 3 % longer than a unit to centre the range A
+* gain at 3.5 mV/fC: the MIM's absolute tolerance moves the charge gain by
+* -10 % to +11 % from slow to fast, which leaves about 2 % of room each side in
+* the channel's event window. C2 sets tau2 = R2 C2 = 0.75 us.
+XR1  cancel sum vss rhigh w=1u l=124u  $ 168 kOhm
 XR2a sum  r2n1  vss rhigh w=1u l=120u
 XR2b r2n1 r2n2  vss rhigh w=1u l=120u
 XR2c r2n2 r2n3  vss rhigh w=1u l=120u

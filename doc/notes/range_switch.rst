@@ -1,32 +1,33 @@
 =====================================
-Range change upsets the channel
+Range change upset the channel
 =====================================
 
 1. Symptom
 ==========
 
-In the channel bench at typical, the four range A events give the expected
-decisions but for the 341.3 fC event, whose DISC_HI pulse is missing. After
-RANGE_B rises, OUT goes to the supply and stays there, so the range B event
-fires both comparators, and the channel bench counts 4 errors. A shorter run
-with the change at 20 us stopped at 34 us with "timestep too small" on VREF.
+In an early channel run at typical, OUT went to the supply after RANGE_B rose
+and stayed there, so the range B event fired both comparators. A shorter run
+with the change at 20 us stopped with "timestep too small" on VREF.
 
-2. Cause, as far as it was run
-==============================
+2. Cause
+========
 
-The 18 switched reset gates first swung from the gate bias to VDD. That
-charge (about 2.5 pC) reaches the wells on VREF and the gate bias line, and
-the buffered gate line rose from 0.33 V to 0.89 V and stayed there, which
-turns every reset and cancellation unit off. The off level was moved to VREF
-(0.57 V of swing), the buffer's input devices were made smaller and the
-replica gate got 2 pF. The gate line then rose only to 0.49 V, but OUT still
-swung from rail to rail within a microsecond of the change, and the run
-stopped. The remaining upset has not been traced. The charge of the
-compensation and feedback switches and the step on VREF are the next
-suspects.
+Two causes were found in turn.
 
-3. Missing DISC_HI at 341.3 fC
-==============================
+- The 18 switched reset gates swung from the gate bias to VDD, and that charge
+  (about 2.5 pC) reached the gate bias line through the units' wells on VREF.
+  The gate line rose and turned every unit off. A follower now drives the
+  gate line (reset.spice, gate buffer) and the replica gate holds 2 pF.
+- With the wells on VREF, the well capacitance of all units coupled PRE into
+  the VREF pin, which is the reference input of the preamplifier behind only
+  the pin's 1 kOhm. That is positive feedback around the loop, and range B
+  oscillated.
 
-VTH_HI at 1.964 V needs a range A gain of at least 3.12 mV/fC for the
-341.3 fC event. The transfer bench prints the gain.
+3. Fix
+======
+
+Wells of the range B units sit on PRE, and the wells of the 18 range A units
+sit on their switched node PREA (PRE in range A, VREF in range B), so no well
+couples PRE into the reference. The range A units are off in range B with
+their gates at VDD. After the change the channel bench at typical counts no
+decision error, and the range B baseline sits within 1 mV of VREF.

@@ -1,0 +1,92 @@
+==================================
+Measurement slips in the benches
+==================================
+
+These slips in the benches gave wrong figures, or none, from a working
+circuit. Each was found by comparing a printed figure with a hand
+calculation or by reading the log of a failed run.
+
+1. Charge pulses 25 % short
+===========================
+
+Cause: the detector charge was a PWL pulse with 5 ns edges and a 10 ns flat
+top, whose area is the peak current times 15 ns, while its comment and the
+charge list assumed 20 ns. Every charge was 25 % low, so the range A gain
+read about 25 % low and the channel's thresholds looked wrong.
+
+Fix: 15 ns flat tops (area = peak x 20 ns) in channel, transfer, ratio,
+recovery, noise and threshold, with the rule written beside each source.
+
+2. Results lost between analyses
+================================
+
+Cause: a vector made with `let` inside a control block belongs to the current
+plot. When a loop runs a second analysis (range B after range A), ngspice
+makes a new plot and the first range's result is no longer found, or a name
+shared with a plot vector is read from the wrong plot.
+
+Fix: each result is made with a guard value (-1) before the first analysis,
+so it lives in the constant plot, and the bench stops with an error if a
+guard value is still there at the end.
+
+3. Noise with no input
+======================
+
+Cause: `.noise` refers the output noise to the named input source, and the
+charge source had no AC value, so the input-referred figures were undefined.
+
+Fix: the charge source carries `dc 0 ac 1` beside its PWL.
+
+4. Transients that stop early
+=============================
+
+A transient that ends with "timestep too small" still leaves vectors up to
+the stop, and a measurement after it may print a figure from a cut-off run.
+Every transient bench now checks that its last time point reaches the end
+time and stops with an error if not.
+
+In the first whole sign-off run that check fired in 63 of 90 threshold
+samples, in the transfer bench at fast and in the noise bench at fast and
+-40 C, each with "timestep too small" on VREF shortly after a large event.
+The waveforms up to the stop showed no oscillation. Every event bench now
+limits the step to 20 ns (the noise bench to 10 ns), and the failed runs
+(transfer at fast, noise at fast and -40 C, threshold sample 3 at typical)
+then ran to the end.
+
+In the next whole run five of the first 30 typical threshold samples still
+stopped, now a few microseconds after an event, where a comparator switches
+back. The current tolerance looked like the cause, since abstol = 1e-14 A,
+which the operating point needs for its picoampere paths, is very tight for
+a transient. The benches now set abstol to 1e-12 A for each transient and back
+to 1e-14 A before each operating point. Typical sample 1 then ran all seven
+passes, and its four passes that had run before agreed within 2 ppm of
+charge. Other samples still stopped, and at 1e-12 A the transient's own
+operating point sometimes came from ngspice's fallback although the checked
+one had converged. A transient is therefore tried up to three times: at
+1e-12 A, at 1e-14 A (whose operating point is the checked one) and at
+1e-14 A with 7 ns steps. A try counts only if it reaches its end time and
+starts with the reset gate line on its replica, and a bench whose three
+tries fail stops with an error. 7 ns steps carried threshold samples 3 and
+12 to the end. The end time is read into a guard value first, so an
+analysis that made no point at all cannot pass the check on an older plot's
+time vector.
+
+5. Noise result lost
+====================
+
+Cause: the noise bench made `noise_rms` in the noise plot and read it after
+the transient, in another plot, so every noise run ended with no figure.
+
+Fix: a guard value in the constant plot, as in item 2.
+
+6. Threshold search running away
+================================
+
+Cause: the comparator output is nearly a step in charge. When two passes
+fell on the same side of the threshold, the secant through them was almost
+flat and sent the next charge thousands of fC away (error_hi_fc of 6833 fC
+in one sample), and the seven passes could not come back.
+
+Fix: until a bracket is found a step is at most 3 fC, doubled after each
+pass, and always toward the threshold. Inside a bracket a secant step that
+leaves it becomes the bracket's middle.

@@ -5,34 +5,60 @@ on IHP SG13G2. A reverse-biased silicon PIN diode (10 pF, 1 nA) feeds a
 folded-cascode charge preamplifier with a compensated continuous reset, a
 pole-zero-cancelled CR-RC shaper built around a two-stage Miller gain stage,
 and two continuous-time comparators. Range A covers 0 to 400 fC at 3.5 mV/fC
-and range B 0 to 40 fC at 35 mV/fC, selected by the RANGE_B pin. Every block is
-hand-written SPICE on sg13_hv MOS, rhigh and cap_cmim, sized from gm/ID tables
-that `make gmid` sweeps in ngspice. The regular unit arrays of the shaper and
-the VREF filter were typed out by a short loop when the files were written.
+and range B 0 to 40 fC at 35 mV/fC, selected by the RANGE_B pin. Every block is a
+SPICE subcircuit on sg13_hv MOS, rhigh and cap_cmim, sized from gm/ID tables
+that `make gmid` sweeps in ngspice.
+
+This release is the first cut of the transistor channel. The Verilog-A model,
+the spectrum run, the event-counting logic and the drawn preamplifier core
+are not built yet (signoff/pending).
 
 ## 1. Block diagram
 
+The channel is built from six cells, which circuits/docafe.spice connects.
+
 ```
-                      RANGE_B ──────────────┬─────────────────────┐
-  detector ── IN ──┬──[ Cf units 2 / 20 x 0.1 pF ]──┐             │
-  (10 pF, 1 nA)    ├──[ Mf units 2 / 20, servo    ]──┤ reset       │
+                       RANGE_B ─────────────┬──────────────────────┐
+  detector ── IN ──┬──[ Cf units 2 / 20 x 0.1 pF ]──┐               │
+  (10 pF, 1 nA)    ├──[ Mf units 2 / 20, leakage servo ]──┤ reset   │
+                   │        gate line: replica, follower, 20 pF     │
                    └─(-)[ folded cascode ]─[ follower ]── PRE ──[ Cd || Mz ]──[ R1 ]──┬─(-)[ gain_ota ]──┬── OUT
-      VREF ──[ 2 GOhm, 5 pF ]─(+)   preamp                        shaper             │  (+) VREF        │
+      VREF ──[ 5 pF ]──(+)   preamp                                 shaper           │  (+) VREF        │
                                                                                      └──[ R2 || C2 ]────┤
-                                                                       VTH_LO ──(-)[ comparator ]──(+)──┤── DISC_LO
-                     bias: beta multiplier with start-up              VTH_HI ──(-)[ comparator ]──(+)──┘── DISC_HI
+                                                                     VTH_LO ──(-)[ comparator ]──(+)────┤── DISC_LO
+                    bias: beta multiplier with start-up              VTH_HI ──(-)[ comparator ]──(+)────┘── DISC_HI
 ```
 
 ## 2. Results
 
-The table gives every figure that the last whole sign-off run printed, from
-the schematic netlists (`signoff run signoff/docafe.toml`). No figure comes
-from a model or an extracted layout yet. Rows of the whole channel print no
-figure, because ngspice finds no operating point for it (doc/notes/operating_point.rst).
+The table gives the figures of the last whole sign-off run,
+`signoff run signoff/docafe.toml`, from the schematic netlists with estimated
+wire loads. No figure comes from a model or an extracted layout yet. Where a
+row runs at several corners or samples, the range over them is given.
 
-RESULTS_TABLE
+| Row | Figure | Value | Corners | Limit | Status |
+|---|---|---|---|---|---|
+| main_typical | channel.errors | 0 | typical | 0 | met |
+| main_corners | channel.errors | 0 | typical, slow, fast | 0 | met |
+| gain_a | transfer.gain_mv_fc | 3.18 to 3.92 mV/fC (3.56 typical) | all | 2.8 to 4.2 | met |
+| gain_ratio | ratio.gain_ratio | 9.50 to 9.65 | all, 10 samples each | 9.5 to 10.5 | met, no margin at fast |
+| enc_b | noise.enc_e | 643 to 917 e- (772 at typical, 27 C) | all, -40 to 85 C | 1500 | met |
+| linearity | transfer.inl_pct | 0.58 to 1.27 % FS (0.77 typical) | all | 1 | missed at slow |
+| recovery_a | recovery.residual_a_pct | 0.010 to 0.16 % | all | 1 | met |
+| recovery_b | recovery.residual_b_pct | 0.18 to 0.40 % | all | 1 | met |
+| threshold_lo | threshold.error_lo_fc | -4.0 to 5.7 fC (mean +-3 sigma) | all, 30 samples each | +-10 | see pending |
+| threshold_hi | threshold.error_hi_fc | -4.5 to 8.0 fC (mean +-3 sigma) | all, 30 samples each | +-10 | see pending |
+| power | power.power_mw | 2.41 mW | typical | 3.5 | met |
+| preamp_open_loop | preamp_loop.open_loop_db | 73.6 to 74.9 dB | all | 70 | met |
+| preamp_phase_margin | preamp_loop.pm_deg | 57.8 to 71.2 deg | all | 45 | met, servo loop not measured |
+| gain_stage_phase_margin | gain_loop.pm_deg | 69.2 to 76.6 deg | all | 45 | met |
+| bias_startup | startup.settle_us | 0 to 3.1 us | all | 50 | met |
+| model_agreement, logic, flow | | not built | | | pending |
 
-The whole sign-off run took RUN_TIME on this machine's 8 cores.
+The whole sign-off run took RUN_TIME on this machine's 8 cores. The noise
+bench also prints the range B contributions in electrons (doc/design_review.rst,
+R8). Unmet rows and unbuilt parts are listed, with their best figures and
+reasons, in signoff/pending.
 
 ## 3. Set-up and use
 
@@ -60,5 +86,5 @@ listed in signoff/pending, which is the one list of what is not met yet.
 | benches/ | ngspice decks, one a sign-off bench, and the detector model |
 | signoff/ | docafe.toml, the locked limits it includes, and pending |
 | tools/ | gm/ID table generator and a deck runner for design work |
-| tests/ | pytest tests and the planted faults |
+| tests/ | pytest tests and the planted fault |
 | doc/ | design review table and notes on design failures |
