@@ -72,9 +72,9 @@ at one corner without mismatch (tools/run_deck.sh).
      - Risk to CI time
      - Secant search from the sample's own gain, at most seven transients a
        sample for both comparators, steps capped until bracketed.
-     - The spec check's time in the sign-off log, 1081 s for every row with
-       its 90 threshold samples in the last whole run before the final one
-       (README gives the final run's wall time).
+     - The spec check's time in the sign-off log: 1539 s for all 148 runs,
+       90 of them threshold samples, with 7 ns transient steps (1081 s with
+       20 ns steps in the run before).
    * - R8
      - Unused reset units tied to VREF and a MOhm VREF filter add 330 and
        620 e-.

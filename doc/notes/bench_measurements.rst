@@ -67,7 +67,11 @@ one had converged. A transient is therefore tried up to three times: at
 1e-14 A with 7 ns steps. A try counts only if it reaches its end time and
 starts with the reset gate line on its replica, and a bench whose three
 tries fail stops with an error. 7 ns steps carried threshold samples 3 and
-12 to the end. The end time is read into a guard value first, so an
+12 to the end. In the final whole run one threshold sample (fast, sample 5)
+still ended its first try with "timestep too small" and printed its figure
+from the second. The sign-off run counts a log with an aborted analysis as
+an error, so the threshold rows stay open until the step collapse itself is
+understood. The end time is read into a guard value first, so an
 analysis that made no point at all cannot pass the check on an older plot's
 time vector.
 

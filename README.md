@@ -32,22 +32,22 @@ The channel is built from six cells, which circuits/docafe.spice connects.
 ## 2. Results
 
 The table gives the figures of the last whole sign-off run,
-`signoff run signoff/docafe.toml`, from the schematic netlists with estimated
-wire loads. No figure comes from a model or an extracted layout yet. Where a
+`signoff run signoff/docafe.toml` as `make check` runs it in CI, from the
+schematic netlists with estimated wire loads. No figure comes from a model or an extracted layout yet. Where a
 row runs at several corners or samples, the range over them is given.
 
 | Row | Figure | Value | Corners | Limit | Status |
 |---|---|---|---|---|---|
 | main_typical | channel.errors | 0 | typical | 0 | met |
 | main_corners | channel.errors | 0 | typical, slow, fast | 0 | met |
-| gain_a | transfer.gain_mv_fc | 3.18 to 3.92 mV/fC (3.56 typical) | all | 2.8 to 4.2 | met |
+| gain_a | transfer.gain_mv_fc | 3.17 to 3.91 mV/fC (3.56 typical) | all | 2.8 to 4.2 | met |
 | gain_ratio | ratio.gain_ratio | 9.50 to 9.65 | all, 10 samples each | 9.5 to 10.5 | met, no margin at fast |
 | enc_b | noise.enc_e | 643 to 917 e- (772 at typical, 27 C) | all, -40 to 85 C | 1500 | met |
-| linearity | transfer.inl_pct | 0.58 to 1.27 % FS (0.77 typical) | all | 1 | missed at slow |
+| linearity | transfer.inl_pct | 0.59 to 1.27 % FS (0.77 typical) | all | 1 | missed at slow |
 | recovery_a | recovery.residual_a_pct | 0.010 to 0.16 % | all | 1 | met |
 | recovery_b | recovery.residual_b_pct | 0.18 to 0.40 % | all | 1 | met |
-| threshold_lo | threshold.error_lo_fc | -4.0 to 5.7 fC (mean +-3 sigma) | all, 30 samples each | +-10 | see pending |
-| threshold_hi | threshold.error_hi_fc | -4.5 to 8.0 fC (mean +-3 sigma) | all, 30 samples each | +-10 | see pending |
+| threshold_lo | threshold.error_lo_fc | -4.0 to 5.7 fC (mean +-3 sigma) | all, 30 samples each | +-10 | within the limit, open (one run's log holds an aborted transient) |
+| threshold_hi | threshold.error_hi_fc | -4.3 to 8.1 fC (mean +-3 sigma) | all, 30 samples each | +-10 | within the limit, open (as threshold_lo) |
 | power | power.power_mw | 2.41 mW | typical | 3.5 | met |
 | preamp_open_loop | preamp_loop.open_loop_db | 73.6 to 74.9 dB | all | 70 | met |
 | preamp_phase_margin | preamp_loop.pm_deg | 57.8 to 71.2 deg | all | 45 | met, servo loop not measured |
@@ -55,7 +55,8 @@ row runs at several corners or samples, the range over them is given.
 | bias_startup | startup.settle_us | 0 to 3.1 us | all | 50 | met |
 | model_agreement, logic, flow | | not built | | | pending |
 
-The whole sign-off run took RUN_TIME on this machine's 8 cores. The noise
+The whole sign-off run took 1539 s (26 minutes) on this machine's 8 cores,
+for 148 ngspice runs of which 90 are threshold samples. The noise
 bench also prints the range B contributions in electrons (doc/design_review.rst,
 R8). Unmet rows and unbuilt parts are listed, with their best figures and
 reasons, in signoff/pending.
