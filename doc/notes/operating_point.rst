@@ -50,13 +50,13 @@ than at the wiring.
   iteration wander. The cost is one mismatch draw a group (second review,
   case S1, in pending).
 - Solver options in signoff/docafe.toml: method=gear, abstol=1e-14,
-  gmin=1e-15, itl1=5000, rshunt=1e14. `.nodeset` crashed ngspice 45 with these
-  devices and is not used.
+  gmin=1e-15, itl1=5000 and rshunt, first 1e14 and now 1e12 (section 4).
+  `.nodeset` crashed ngspice 45 with these devices and is not used.
 
 With these, the channel bench at typical reaches its operating point and
 counts no decision error.
 
-5. Transient fallback
+4. Transient fallback
 =====================
 
 Where gmin and source stepping fail, ngspice falls back to a 10 us transient
@@ -97,7 +97,7 @@ accepted only if it also starts settled and reaches its end (see
 bench_measurements.rst), and a bench that finds no settled point stops with
 an error.
 
-4. VREF pseudo-resistor filter, not built
+5. VREF pseudo-resistor filter, not built
 =========================================
 
 The plan puts the reference gate of the input pair behind a pseudo-resistor
