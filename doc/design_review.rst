@@ -104,10 +104,10 @@ at one corner without mismatch (tools/run_deck.sh).
      - Range B recovery depends on two Mf units matching 50 Mz units, and
        the recovery rows carry no mismatch samples.
      - Breaks recovery_b on real parts
-     - Not built. The unit groups are one kit device each with m= (the
+     - Not run. The unit groups are one kit device each with m= (the
        operating point needs it, doc/notes/operating_point.rst), so a group
-       is one mismatch draw and a sampled recovery row would be pessimistic.
-       Listed in pending (review_s1).
+       is one mismatch draw and a sampled recovery row would not show the
+       case as planned. Listed in pending (review_s1).
    * - S2
      - A few fF from IN to PRE lower the gain ratio, and the extracted core
        is never held to it.
@@ -122,8 +122,9 @@ at one corner without mismatch (tools/run_deck.sh).
        change to range B.
      - Breaks main rows with offsets
      - Not run: the range change in both directions with offsets and VTH_LO
-       at VREF + 50 mV needs a bench of its own. Listed in pending
-       (review_s3).
+       at VREF + 50 mV needs a bench of its own, and the blanking it sets
+       belongs to the event logic, whose pending entry carries the rule.
+       Listed in pending (review_s3).
    * - S4
      - The servo's undershoot after a full-scale pulse is missing from the
        recovery budget.
