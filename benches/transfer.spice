@@ -42,7 +42,6 @@ let t_end = -1
 let t_start_off = 1
 * operating point, again with a larger gmin while ngspice's transient
 * fallback leaves the reset gate line off its replica
-let op_off = 1
 foreach op_gmin 1e-15 1e-13 3e-13 1e-12 3e-12
   if op_off gt 0.015
     reset

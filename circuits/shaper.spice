@@ -68,8 +68,10 @@ XMK2 pre    pre    cancel vss sg13_hv_nmos w=0.5u l=0.5u  $ Mz's network the mir
 * R2/R1 holds over corners. R1 is 3 % longer than a unit to centre the range A
 * gain at 3.5 mV/fC: the MIM's absolute tolerance moves the charge gain by
 * -10 % to +11 % from slow to fast, which leaves about 2 % of room each side in
-* the channel's event window. C2 sets tau2 = R2 C2 = 0.75 us.
-XR1  cancel sum vss rhigh w=1u l=124u  $ 168 kOhm
+* the channel's event window. C2 sets tau2 = R2 C2 = 0.75 us by the sheet
+* value (163 kOhm a unit); a 120 um unit simulated as 177.6 kOhm, which makes
+* tau2 0.81 us and Cd (R1 || Rz) 0.84 us.
+XR1  cancel sum vss rhigh w=1u l=124u  $ 168 kOhm by the sheet value, 184 kOhm as simulated
 XR2a sum  r2n1  vss rhigh w=1u l=120u
 XR2b r2n1 r2n2  vss rhigh w=1u l=120u
 XR2c r2n2 r2n3  vss rhigh w=1u l=120u

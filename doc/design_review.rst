@@ -41,10 +41,15 @@ at one corner without mismatch (tools/run_deck.sh).
        the leakage is shared by 2 or 20 units.
      - Breaks gain_ratio
      - The servo removes the leakage, so every unit works at Vds = 0.
-     - reset_block at typical (single run): 11.37 us (A) and 11.69 us (B)
-       at 1 nA, 2.7 % apart, within the 3 %. It was 9.2 % before the servo
-       pair's wells left its tail (doc/notes/gain_ratio.rst). Not run at slow
-       and fast yet.
+     - reset_block, single runs with sign-off's solver options
+       (`signoff sim ... reset_block --corner C`): at 1 nA the two ranges'
+       decay constants are 1.6 % apart at slow (24.5 and 24.9 us), 2.8 % at
+       typical (11.4 and 11.7 us) and 3.9 % at fast (5.36 and 5.57 us), over
+       the 3 % at fast; already 3.7 % at 0 nA there, so the leakage is not
+       the cause. The range B constant is the longer one, as a fixed stray
+       from IN to PRE added to its 0.2 pF would make it (review case S2).
+       It was 9.2 % at typical before the servo pair's wells left its tail
+       (doc/notes/gain_ratio.rst). Listed in pending (review_r3).
    * - R4
      - At 2.7 V with low-corner MIM the range B full scale needs OUT near
        2.5 V; fast-and-hot bias currents double a Vdsat.
@@ -56,7 +61,8 @@ at one corner without mismatch (tools/run_deck.sh).
      - A 1 us nominal peaking time leaves a 3 % tail at 10 us at the slow
        corner.
      - Breaks recovery rows
-     - Nominal peaking time 0.75 us.
+     - Nominal time constants 0.75 us by the rhigh sheet value (0.81 and
+       0.84 us with the unit resistance simulated, 177.6 kOhm).
      - recovery, searching 10 to 300 us after the pulse: residual_a 0.010 to
        0.16 %, residual_b 0.18 to 0.40 % over corners, against 1 %.
    * - R6

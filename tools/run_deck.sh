@@ -3,8 +3,9 @@
 # run_deck.sh    run one bench at one corner while designing
 # =============================================================================
 # Usage: tools/run_deck.sh CORNER DECK RUNDIR [CELL.spice ...]
-# Writes RUNDIR/run.sp with the kit's corner models, the cells and the deck,
-# the way signoff assembles it, and runs ngspice there on one thread.
+# Writes RUNDIR/run.sp with the kit's corner models, the solver options of
+# signoff/docafe.toml, the cells and the deck, much as signoff assembles it,
+# and runs ngspice there on one thread.
 set -euo pipefail
 corner=$1; deck=$2; rundir=$3; shift 3
 models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models
@@ -18,6 +19,9 @@ esac
 vdd=${VDD_OVERRIDE:-$vdd}
 temp=${TEMP_OVERRIDE:-$temp}
 
+options=$(sed -n 's/^options *= *"\(.*\)"$/\1/p' signoff/docafe.toml)
+[ -n "$options" ] || { echo "run_deck: no [spice] options in signoff/docafe.toml" >&2; exit 2; }
+
 mkdir -p "$rundir"
 root=$(pwd)
 {
@@ -25,6 +29,7 @@ root=$(pwd)
   echo ".lib $models/cornerMOShv.lib mos_$mos"
   echo ".lib $models/cornerRES.lib $res"
   echo ".lib $models/cornerCAP.lib $cap"
+  echo ".option $options"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   for cell in "$@"; do echo ".include $root/$cell"; done

@@ -94,3 +94,24 @@ in one sample), and the seven passes could not come back.
 Fix: until a bracket is found a step is at most 3 fC, doubled after each
 pass, and always toward the threshold. Inside a bracket a secant step that
 leaves it becomes the bracket's middle.
+
+7. Measurements without known-answer tests
+==========================================
+
+Cause: the benches' figures are worked out in ngspice control code, which
+had no test with a known answer, so a wrong window, sign or fit would have
+shown only as a wrong row.
+
+Fix, in part: tests/test_bench_measurements.py runs the transfer and
+recovery benches on a stand-in channel (tests/cases/standin_docafe.spice)
+whose OUT is a known PWL waveform, and compares the printed gain, INL and
+residuals with figures worked out in the test: a compressive transfer,
+single high and low peaks in both orders, an inverted output, bumps of both
+signs at the window's edge, and a range with no pulse. The inverted output
+ends the transfer bench with an ngspice division error, exit code 0 and no
+figure printed, and the missing pulse with exit code 1 and no figure. The first
+recovery case expected 0.6 % and 0.5 % because its bumps at 14 us were taken
+to lie before the window, but they are 4 us wide and still at half height
+at 15 us; the bench's 0.9955 % was right and the case's figures were
+corrected. The other benches have no such test yet (signoff/pending,
+bench_tests).

@@ -27,6 +27,12 @@ from the distributed capacitance of the 19 rhigh units of R2, and one
 w = 1 um, l = 120 um unit measures 177.6 kOhm rather than 163 kOhm. R1 and R2
 must be resized before the gain row is judged.
 
+Fix: R2 stayed 19 units. In the whole channel range A came out at 3.24
+mV/fC at typical, and 3.60 once the reset gate line was held; R1 was then
+made 124 um to centre it near 3.5 mV/fC (linearity.rst, section 3). With
+the simulated unit the time constants are 0.81 us (R2 C2) and 0.84 us
+(Cd with R1 || Rz) instead of 0.75 us; the recovery rows are met with them.
+
 3. Comparator
 =============
 

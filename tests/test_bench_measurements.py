@@ -1,0 +1,130 @@
+# =============================================================================
+# test_bench_measurements.py    known-answer runs of the benches' measurements
+# =============================================================================
+# Each test runs a sign-off bench from benches/ in ngspice with the channel
+# replaced by the stand-in of tests/cases/standin_docafe.spice, whose OUT is a
+# known waveform from tests/cases/bench_measurements.toml, and compares what
+# the bench prints with the answer worked out here. Only the transfer and
+# recovery benches are covered so far.
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import tomllib
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASES = os.path.join(ROOT, "tests", "cases")
+CHARGES_FC = [20, 65, 110, 155, 200, 245, 290, 335, 380]
+BASE_V = 0.9
+
+with open(os.path.join(CASES, "bench_measurements.toml"), "rb") as handle:
+    CASE = tomllib.load(handle)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g}u {v:.9g}" for t, v in points) + ")"
+
+
+def transfer_wave(peaks_mv):
+    # one flat-topped pulse per event, inside the bench's 8 us window
+    points = [(0.0, BASE_V)]
+    for k, peak in enumerate(peaks_mv):
+        t0 = 10.0 + 50.0 * k
+        top = BASE_V + peak / 1000
+        points += [(t0 + 1, BASE_V), (t0 + 2, top), (t0 + 3, top), (t0 + 5, BASE_V)]
+    return pwl(points)
+
+
+def recovery_wave(peak_mv, bumps):
+    # the pulse at 5 us, then 4 us wide triangular bumps
+    top = BASE_V + peak_mv / 1000
+    points = [(0.0, BASE_V), (6.0, BASE_V), (7.0, top), (8.0, top), (10.0, BASE_V)]
+    for t, height in bumps:
+        points += [(t - 2, BASE_V), (t, BASE_V + height / 1000), (t + 2, BASE_V)]
+    return pwl(points)
+
+
+def run_bench(tmp_path, bench, wave_a, wave_b):
+    """Runs benches/BENCH.spice on the stand-in; returns (exit code, figures)."""
+    assert shutil.which("ngspice"), "ngspice is missing"
+    text = open(os.path.join(ROOT, "benches", bench + ".spice")).read()
+    lines = text.splitlines()
+    assert ".include circuits/docafe.spice" in lines, "bench no longer includes the channel"
+    deck = [lines[0], ".param vdd=3.3"]
+    for line in lines[1:]:
+        if line == ".include circuits/docafe.spice":
+            deck.append(".include " + os.path.join(CASES, "standin_docafe.spice"))
+            deck.append("Vwa wave_a 0 " + wave_a)
+            deck.append("Vwb wave_b 0 " + wave_b)
+        elif line.startswith(".include benches/"):
+            deck.append(".include " + os.path.join(ROOT, line.split()[1]))
+        else:
+            deck.append(line)
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"^([a-z_][a-z0-9_]*)\s+=\s+(\S+)\s*$", line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                figures[match.group(1)] = match.group(2)
+    return done.returncode, figures
+
+
+def least_squares(peaks_mv):
+    fit = statistics.linear_regression(CHARGES_FC, peaks_mv)
+    worst = max(abs(p - fit.intercept - fit.slope * q) for q, p in zip(CHARGES_FC, peaks_mv))
+    return fit.slope, 100 * worst / (fit.slope * 400)
+
+
+@pytest.mark.parametrize("name", ["transfer_compressive", "transfer_worst_high",
+                                  "transfer_worst_low"])
+def test_transfer_gain_and_linearity(tmp_path, name):
+    peaks = CASE[name]["peaks_a_mv"]
+    code, got = run_bench(tmp_path, "transfer", transfer_wave(peaks), pwl([(0, BASE_V)]))
+    gain, inl = least_squares(peaks)
+    assert code == 0
+    assert got["gain_mv_fc"] == pytest.approx(gain, rel=1e-3)
+    assert got["inl_pct"] == pytest.approx(inl, rel=1e-2)
+
+
+def test_transfer_known_figures(tmp_path):
+    # 3.5 mV/fC less 0.001 q^2: slope 3.1 mV/fC, INL 1.52 % of 400 fC
+    peaks = CASE["transfer_compressive"]["peaks_a_mv"]
+    code, got = run_bench(tmp_path, "transfer", transfer_wave(peaks), pwl([(0, BASE_V)]))
+    assert code == 0
+    assert got["gain_mv_fc"] == pytest.approx(3.1, rel=1e-3)
+    assert got["inl_pct"] == pytest.approx(1.524, rel=1e-2)
+
+
+def test_transfer_inverted_output_gives_no_gain(tmp_path):
+    peaks = CASE["transfer_inverted"]["peaks_a_mv"]
+    code, got = run_bench(tmp_path, "transfer", transfer_wave(peaks), pwl([(0, BASE_V)]))
+    gain = got.get("gain_mv_fc")
+    assert code != 0 or not isinstance(gain, float) or abs(gain) < 0.1
+
+
+def test_recovery_worst_deviation_each_sign(tmp_path):
+    case = CASE["recovery_tails"]
+    code, got = run_bench(tmp_path, "recovery",
+                          recovery_wave(case["peak_a_mv"], case["bumps_a"]),
+                          recovery_wave(case["peak_b_mv"], case["bumps_b"]))
+    assert code == 0
+    assert got["residual_a_pct"] == pytest.approx(case["residual_a_pct"], rel=2e-2)
+    assert got["residual_b_pct"] == pytest.approx(case["residual_b_pct"], rel=2e-2)
+
+
+def test_recovery_without_pulse_fails(tmp_path):
+    case = CASE["recovery_flat"]
+    code, got = run_bench(tmp_path, "recovery",
+                          recovery_wave(case["peak_a_mv"], case["bumps_a"]),
+                          recovery_wave(case["peak_b_mv"], case["bumps_b"]))
+    residual = got.get("residual_a_pct")
+    assert code != 0 or not isinstance(residual, float) or residual > 1e3

@@ -46,8 +46,8 @@ row runs at several corners or samples, the range over them is given.
 | linearity | transfer.inl_pct | 0.59 to 1.27 % FS (0.77 typical) | all | 1 | missed at slow |
 | recovery_a | recovery.residual_a_pct | 0.010 to 0.16 % | all | 1 | met |
 | recovery_b | recovery.residual_b_pct | 0.18 to 0.40 % | all | 1 | met |
-| threshold_lo | threshold.error_lo_fc | -4.0 to 5.7 fC (mean +-3 sigma) | all, 30 samples each | +-10 | within the limit, open (one run's log holds an aborted transient) |
-| threshold_hi | threshold.error_hi_fc | -4.3 to 8.1 fC (mean +-3 sigma) | all, 30 samples each | +-10 | within the limit, open (as threshold_lo) |
+| threshold_lo | threshold.error_lo_fc | -4.0 to 5.7 fC (mean +-3 sigma at each corner, from the bench logs) | all, 30 samples each | +-10 | within the limit, open (one run's log holds an aborted transient) |
+| threshold_hi | threshold.error_hi_fc | -4.3 to 8.1 fC (mean +-3 sigma at each corner, from the bench logs) | all, 30 samples each | +-10 | within the limit, open (as threshold_lo) |
 | power | power.power_mw | 2.41 mW | typical | 3.5 | met |
 | preamp_open_loop | preamp_loop.open_loop_db | 73.6 to 74.9 dB | all | 70 | met |
 | preamp_phase_margin | preamp_loop.pm_deg | 57.8 to 71.2 deg | all | 45 | met, servo loop not measured |
@@ -55,11 +55,18 @@ row runs at several corners or samples, the range over them is given.
 | bias_startup | startup.settle_us | 0 to 3.1 us | all | 50 | met |
 | model_agreement, logic, flow | | not built | | | pending |
 
-The whole sign-off run took 1539 s (26 minutes) on this machine's 8 cores,
-for 148 ngspice runs of which 90 are threshold samples. The noise
-bench also prints the range B contributions in electrons (doc/design_review.rst,
-R8). Unmet rows and unbuilt parts are listed, with their best figures and
-reasons, in signoff/pending.
+Sign-off counts one threshold sample as giving no value, because its log
+holds an aborted first transient try (signoff/pending), so the two threshold
+rows carry no figure from sign-off. Their values were worked out
+from the error each of the 90 sample runs prints in the same run's logs, as
+the mean +-3 sigma of each corner's 30 samples.
+
+The spec checks of the whole sign-off run took 1461 s (24 minutes) on this
+machine's 8 cores in the last clean-clone CI run (1539 s in the one before),
+for 149 ngspice runs of which 90 are threshold samples, and the fault check
+5 s more. The noise bench also prints the range B contributions in
+electrons (doc/design_review.rst, R8). Unmet rows and unbuilt parts are
+listed, with their best figures and reasons, in signoff/pending.
 
 ## 3. Set-up and use
 
@@ -68,14 +75,14 @@ Two commands do all set-up and checking.
 | Command | What it does |
 |---|---|
 | `make channel` | the main job: the channel bench at the typical corner |
-| `make check` | the tests: pytest on the project's Python, then `signoff run` on every configuration in signoff/, and signoff/pending |
+| `make check` | the tests: pytest on the gm/ID generator and on the transfer and recovery benches' measurements (run on a stand-in channel with known waveforms), then `signoff run` on every configuration in signoff/, and signoff/pending |
 
 `make` builds the gm/ID tables into build/gmid. `.ci/run` installs pytest and
 runs `make` and `make check`.
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit
-under PDK_ROOT, GNU make, Python 3 with pytest, and `signoff`, the project's
-sign-off tool. The last line of a sign-off run is its verdict, and only
+under PDK_ROOT, GNU make, Python 3.11 or later (for tomllib) with pytest, and
+`signoff`, the project's sign-off tool. The last line of a sign-off run is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which is the one list of what is not met yet.
 
@@ -87,5 +94,5 @@ listed in signoff/pending, which is the one list of what is not met yet.
 | benches/ | ngspice decks, one a sign-off bench, and the detector model |
 | signoff/ | docafe.toml, the locked limits it includes, and pending |
 | tools/ | gm/ID table generator and a deck runner for design work |
-| tests/ | pytest tests and the planted fault |
+| tests/ | pytest tests, their cases (tests/cases/) and the planted fault |
 | doc/ | design review table and notes on design failures |
