@@ -4,8 +4,8 @@
 # Each test runs a sign-off bench from benches/ in ngspice with the channel
 # replaced by the stand-in of tests/cases/standin_docafe.spice, whose OUT is a
 # known waveform from tests/cases/bench_measurements.toml, and compares what
-# the bench prints with the answer worked out here. Only the transfer and
-# recovery benches are covered so far.
+# the bench prints with the answer worked out here. Only the transfer, recovery,
+# ratio, power and channel benches are covered so far.
 import os
 import re
 import shutil
@@ -47,7 +47,7 @@ def recovery_wave(peak_mv, bumps):
     return pwl(points)
 
 
-def run_bench(tmp_path, bench, wave_a, wave_b):
+def run_bench(tmp_path, bench, wave_a, wave_b, supply_ma=0.0, disc_lo=None, disc_hi=None):
     """Runs benches/BENCH.spice on the stand-in; returns (exit code, figures)."""
     assert shutil.which("ngspice"), "ngspice is missing"
     text = open(os.path.join(ROOT, "benches", bench + ".spice")).read()
@@ -59,6 +59,9 @@ def run_bench(tmp_path, bench, wave_a, wave_b):
             deck.append(".include " + os.path.join(CASES, "standin_docafe.spice"))
             deck.append("Vwa wave_a 0 " + wave_a)
             deck.append("Vwb wave_b 0 " + wave_b)
+            deck.append(f"Vsup supply_ma 0 {supply_ma}")
+            deck.append("Vwl wave_lo 0 " + (disc_lo or "0"))
+            deck.append("Vwh wave_hi 0 " + (disc_hi or "0"))
         elif line.startswith(".include benches/"):
             deck.append(".include " + os.path.join(ROOT, line.split()[1]))
         else:
@@ -128,3 +131,54 @@ def test_recovery_without_pulse_fails(tmp_path):
                           recovery_wave(case["peak_b_mv"], case["bumps_b"]))
     residual = got.get("residual_a_pct")
     assert code != 0 or not isinstance(residual, float) or residual > 1e3
+
+
+def test_ratio_known_answer(tmp_path):
+    case = CASE["ratio_known"]
+    code, got = run_bench(tmp_path, "ratio", recovery_wave(case["peak_a_mv"], []),
+                          recovery_wave(case["peak_b_mv"], []))
+    assert code == 0
+    assert got["gain_ratio"] == pytest.approx(case["gain_ratio"], rel=1e-3)
+
+
+def test_ratio_without_range_b_pulse(tmp_path):
+    case = CASE["ratio_no_range_b"]
+    code, got = run_bench(tmp_path, "ratio", recovery_wave(case["peak_a_mv"], []),
+                          recovery_wave(case["peak_b_mv"], []))
+    ratio = got.get("gain_ratio")
+    assert code != 0 or not isinstance(ratio, float) or not 9.5 <= ratio <= 10.5
+
+
+def test_power_known_answer(tmp_path):
+    case = CASE["power_known"]
+    flat = pwl([(0, BASE_V)])
+    code, got = run_bench(tmp_path, "power", flat, flat, supply_ma=case["supply_ma"])
+    assert code == 0
+    assert got["power_mw"] == pytest.approx(case["power_mw"], rel=1e-3)
+
+
+def test_power_without_supply_current_fails(tmp_path):
+    case = CASE["power_no_current"]
+    flat = pwl([(0, BASE_V)])
+    code, got = run_bench(tmp_path, "power", flat, flat, supply_ma=case["supply_ma"])
+    assert code != 0 and "power_mw" not in got
+
+
+def disc_wave(pulse_starts_us):
+    # 1 us comparator pulses at VDD
+    points = [(0.0, 0.0)]
+    for t in sorted(pulse_starts_us):
+        points += [(t, 0.0), (t + 0.01, 3.3), (t + 1.0, 3.3), (t + 1.01, 0.0)]
+    return pwl(points)
+
+
+@pytest.mark.parametrize("name", ["channel_correct", "channel_missing_hi",
+                                  "channel_extra_in_blanking", "channel_extra_outside",
+                                  "channel_double_lo"])
+def test_channel_decision_errors(tmp_path, name):
+    case = CASE[name]
+    flat = pwl([(0, BASE_V)])
+    code, got = run_bench(tmp_path, "channel", flat, flat,
+                          disc_lo=disc_wave(case["lo_us"]), disc_hi=disc_wave(case["hi_us"]))
+    assert code == 0
+    assert got["errors"] == case["errors"]

@@ -102,14 +102,20 @@ Cause: the benches' figures are worked out in ngspice control code, which
 had no test with a known answer, so a wrong window, sign or fit would have
 shown only as a wrong row.
 
-Fix, in part: tests/test_bench_measurements.py runs the transfer and
-recovery benches on a stand-in channel (tests/cases/standin_docafe.spice)
-whose OUT is a known PWL waveform, and compares the printed gain, INL and
-residuals with figures worked out in the test: a compressive transfer,
-single high and low peaks in both orders, an inverted output, bumps of both
-signs at the window's edge, and a range with no pulse. The inverted output
-ends the transfer bench with an ngspice division error, exit code 0 and no
-figure printed, and the missing pulse with exit code 1 and no figure. The first
+Fix, in part: tests/test_bench_measurements.py runs the transfer,
+recovery, ratio, power and channel benches on a stand-in channel
+(tests/cases/standin_docafe.spice) whose OUT and comparator outputs are
+known PWL waveforms and whose supply current is set by the test, and
+compares the printed gain, INL, residuals, ratio, power and decision errors
+with figures worked out in the test: a compressive transfer, single high and
+low peaks in both orders, an inverted output, bumps of both signs at the
+window's edge, a range with no pulse, no supply current, and comparator
+pulses that are right, missing, doubled, between events or inside the
+blanking after the range change. The inverted output ends the transfer bench with an
+ngspice division error, exit code 0 and no figure printed; a range A without
+pulse ends the recovery bench with exit code 1; a range B without pulse
+gives a ratio of 0, outside the row's window; no supply current ends the
+power bench with exit code 1. The first
 recovery case expected 0.6 % and 0.5 % because its bumps at 14 us were taken
 to lie before the window, but they are 4 us wide and still at half height
 at 15 us; the bench's 0.9955 % was right and the case's figures were

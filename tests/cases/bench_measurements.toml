@@ -43,3 +43,55 @@ peak_a_mv = 0.0
 bumps_a = []
 peak_b_mv = 700.0
 bumps_b = [[30.0, 3.5]]
+
+# Ratio: 356 mV for the bench's 100 fC in range A and 690 mV for its 20 fC in
+# range B, so 3.56 and 34.5 mV/fC and a ratio of 9.691
+[ratio_known]
+peak_a_mv = 356.0
+peak_b_mv = 690.0
+gain_ratio = 9.691
+
+# Range B gives no pulse: the ratio must not come out in the 9.5 to 10.5 window
+[ratio_no_range_b]
+peak_a_mv = 356.0
+peak_b_mv = 0.0
+
+# Power: 0.73 mA from the 3.3 V supply is 2.409 mW
+[power_known]
+supply_ma = 0.73
+power_mw = 2.409
+
+# No supply current: the bench must fail rather than print zero power
+[power_no_current]
+supply_ma = 0.0
+
+# Channel: events at 10, 70, 130, 190 and 310 us, range change at 250 us with
+# 50 us blanking. The right decisions are DISC_LO at the last four events and
+# DISC_HI at 190 us. Comparator pulses start 2 us after an event.
+[channel_correct]
+lo_us = [72.0, 132.0, 192.0, 312.0]
+hi_us = [192.0]
+errors = 0
+
+[channel_missing_hi]
+lo_us = [72.0, 132.0, 192.0, 312.0]
+hi_us = []
+errors = 1
+
+# pulses of both comparators inside the blanking after the range change
+[channel_extra_in_blanking]
+lo_us = [72.0, 132.0, 192.0, 255.0, 312.0]
+hi_us = [192.0, 255.0]
+errors = 0
+
+# a DISC_LO pulse between the windows of two events
+[channel_extra_outside]
+lo_us = [60.0, 72.0, 132.0, 192.0, 312.0]
+hi_us = [192.0]
+errors = 1
+
+# two DISC_LO pulses for one event
+[channel_double_lo]
+lo_us = [72.0, 80.0, 132.0, 192.0, 312.0]
+hi_us = [192.0]
+errors = 1
