@@ -5,7 +5,8 @@
 # replaced by the stand-in of tests/cases/standin_docafe.spice, whose OUT is a
 # known waveform from tests/cases/bench_measurements.toml, and compares what
 # the bench prints with the answer worked out here. Only the transfer, recovery,
-# ratio, power and channel benches are covered so far.
+# ratio, power, channel, preamp_loop and startup benches are covered so
+# far.
 import os
 import re
 import shutil
@@ -47,16 +48,24 @@ def recovery_wave(peak_mv, bumps):
     return pwl(points)
 
 
-def run_bench(tmp_path, bench, wave_a, wave_b, supply_ma=0.0, disc_lo=None, disc_hi=None):
+def run_bench(tmp_path, bench, wave_a, wave_b, supply_ma=0.0, disc_lo=None, disc_hi=None,
+              standin="standin_docafe.spice", params=None, kit=False):
     """Runs benches/BENCH.spice on the stand-in; returns (exit code, figures)."""
     assert shutil.which("ngspice"), "ngspice is missing"
     text = open(os.path.join(ROOT, "benches", bench + ".spice")).read()
     lines = text.splitlines()
-    assert ".include circuits/docafe.spice" in lines, "bench no longer includes the channel"
     deck = [lines[0], ".param vdd=3.3"]
+    deck += [f".param {key}={value}" for key, value in (params or {}).items()]
+    if kit:
+        # the bench's own loads are kit devices
+        models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+        deck.append(".lib " + os.path.join(models, "models", "cornerMOShv.lib") + " mos_tt")
+        deck.append(".include " + os.path.join(CASES, standin))
+    else:
+        assert ".include circuits/docafe.spice" in lines, "bench no longer includes the channel"
     for line in lines[1:]:
         if line == ".include circuits/docafe.spice":
-            deck.append(".include " + os.path.join(CASES, "standin_docafe.spice"))
+            deck.append(".include " + os.path.join(CASES, standin))
             deck.append("Vwa wave_a 0 " + wave_a)
             deck.append("Vwb wave_b 0 " + wave_b)
             deck.append(f"Vsup supply_ma 0 {supply_ma}")
@@ -67,8 +76,12 @@ def run_bench(tmp_path, bench, wave_a, wave_b, supply_ma=0.0, disc_lo=None, disc
         else:
             deck.append(line)
     (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
+    init = "set num_threads=1\n"
+    if kit:
+        init = open(os.path.join(models, ".spiceinit")).read() + init
+    (tmp_path / ".spiceinit").write_text(init)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env,
                           capture_output=True, text=True, timeout=300)
     figures = {}
     for line in done.stdout.splitlines():
@@ -182,3 +195,47 @@ def test_channel_decision_errors(tmp_path, name):
                           disc_lo=disc_wave(case["lo_us"]), disc_hi=disc_wave(case["hi_us"]))
     assert code == 0
     assert got["errors"] == case["errors"]
+
+
+def loop_params(case):
+    return {"standin_a0": 10 ** (case["open_loop_db"] / 20), "standin_p1": case["p1_hz"],
+            "standin_p2a": case["p2a_hz"], "standin_p2b": case["p2b_hz"]}
+
+
+@pytest.mark.parametrize("name", ["loop_range_a_worse", "loop_range_b_worse"])
+def test_preamp_loop_worst_margin(tmp_path, name):
+    case = CASE[name]
+    flat = pwl([(0, BASE_V)])
+    code, got = run_bench(tmp_path, "preamp_loop", flat, flat,
+                          standin="standin_docafe_loop.spice", params=loop_params(case))
+    assert code == 0
+    assert got["open_loop_db"] == pytest.approx(case["open_loop_db"], abs=0.05)
+    assert got["pm_deg"] == pytest.approx(case["pm_deg"], abs=0.5)
+
+
+def test_preamp_loop_without_gain_fails(tmp_path):
+    case = CASE["loop_no_gain"]
+    flat = pwl([(0, BASE_V)])
+    code, got = run_bench(tmp_path, "preamp_loop", flat, flat,
+                          standin="standin_docafe_loop.spice", params=loop_params(case))
+    assert code != 0 and "pm_deg" not in got
+
+
+@pytest.mark.parametrize("name", ["startup_slow_ramp_worse", "startup_fast_ramp_worse"])
+def test_startup_worst_settling(tmp_path, name):
+    case = CASE[name]
+    params = {"standin_tau_fast": case["tau_fast_s"], "standin_tau_slow": case["tau_slow_s"]}
+    code, got = run_bench(tmp_path, "startup", "0", "0", standin="standin_bias.spice",
+                          params=params, kit=True)
+    assert code == 0
+    # the bench reports the last time point outside 2 %, so its figure is
+    # short of the true settling by up to one 0.2 us step
+    assert case["settle_us"] - 0.21 <= got["settle_us"] <= case["settle_us"] + 0.01
+
+
+def test_startup_without_bias_current_fails(tmp_path):
+    case = CASE["startup_never_starts"]
+    params = {"standin_tau_fast": case["tau_fast_s"], "standin_tau_slow": case["tau_slow_s"]}
+    code, got = run_bench(tmp_path, "startup", "0", "0", standin="standin_bias.spice",
+                          params=params, kit=True)
+    assert code != 0 and "settle_us" not in got

@@ -102,22 +102,31 @@ Cause: the benches' figures are worked out in ngspice control code, which
 had no test with a known answer, so a wrong window, sign or fit would have
 shown only as a wrong row.
 
-Fix, in part: tests/test_bench_measurements.py runs the transfer,
-recovery, ratio, power and channel benches on a stand-in channel
-(tests/cases/standin_docafe.spice) whose OUT and comparator outputs are
-known PWL waveforms and whose supply current is set by the test, and
-compares the printed gain, INL, residuals, ratio, power and decision errors
-with figures worked out in the test: a compressive transfer, single high and
-low peaks in both orders, an inverted output, bumps of both signs at the
-window's edge, a range with no pulse, no supply current, and comparator
-pulses that are right, missing, doubled, between events or inside the
-blanking after the range change. The inverted output ends the transfer bench with an
-ngspice division error, exit code 0 and no figure printed; a range A without
-pulse ends the recovery bench with exit code 1; a range B without pulse
-gives a ratio of 0, outside the row's window; no supply current ends the
-power bench with exit code 1. The first
-recovery case expected 0.6 % and 0.5 % because its bumps at 14 us were taken
-to lie before the window, but they are 4 us wide and still at half height
-at 15 us; the bench's 0.9955 % was right and the case's figures were
-corrected. The other benches have no such test yet (signoff/pending,
-bench_tests).
+Fix, in part: tests/test_bench_measurements.py runs benches on stand-ins
+with known answers and compares what they print with figures worked out in
+the test. The transfer, recovery, ratio, power and channel benches run on a
+stand-in channel (tests/cases/standin_docafe.spice) whose OUT and comparator
+outputs are PWL waveforms and whose supply current the test sets; the
+preamp_loop bench on a stand-in with a known two-pole gain in each range
+(standin_docafe_loop.spice); the startup bench on a stand-in bias that
+settles with a known time constant (standin_bias.spice). The cases are a
+compressive transfer, single high and low peaks in both orders, an inverted
+output, bumps of both signs at the window's edge, a range with no pulse, no
+supply current, comparator pulses that are right, missing, doubled, between
+events or inside the blanking after the range change, margins where either
+range is the worse and no loop gain, settling where either supply ramp is
+the worse and a bias that never starts.
+
+The inverted output ends the transfer bench with an ngspice division error,
+exit code 0 and no figure printed; a range A without pulse ends the recovery
+bench with exit code 1; a range B without pulse gives a ratio of 0, outside
+the row's window; no supply current ends the power bench with exit code 1.
+The start-up figure is the last time step outside 2 %, so it falls short of
+the true settling by up to one step (0.2 us with the 1 ms ramp), far inside
+the 50 us limit.
+
+The first recovery case expected 0.6 % and 0.5 % because its bumps at 14 us
+were taken to lie before the window, but they are 4 us wide and still at
+half height at 15 us; the bench's 0.9955 % was right and the case's figures
+were corrected. The noise, threshold, gain_loop and block benches have no
+such test yet (signoff/pending, bench_tests).

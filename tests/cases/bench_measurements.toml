@@ -95,3 +95,48 @@ errors = 1
 lo_us = [72.0, 80.0, 132.0, 192.0, 312.0]
 hi_us = [192.0]
 errors = 1
+
+# Preamp loop: A(s) = A0 / ((1 + s/p1)(1 + s/p2)) on the loop stand-in, with the
+# bench's feedback fractions 2/15 (range A) and 0.2/13.2 (range B). Margins
+# are 90 deg less atan(fc/p2) at the loop's unity crossing fc: with p2 at
+# 1 MHz in both ranges, 57.7 deg in range A (fc 633 kHz) and 85.8 in range B
+# (fc 84.9 kHz)
+[loop_range_a_worse]
+open_loop_db = 75.0
+p1_hz = 1e3
+p2a_hz = 1e6
+p2b_hz = 1e6
+pm_deg = 57.74
+
+# p2 at 20 MHz in range A (87.9 deg) and 50 kHz in range B (42.5 deg)
+[loop_range_b_worse]
+open_loop_db = 75.0
+p1_hz = 1e3
+p2a_hz = 20e6
+p2b_hz = 50e3
+pm_deg = 42.54
+
+# a gain of 0.5 never reaches unity loop gain: the bench must fail
+[loop_no_gain]
+open_loop_db = -6.02
+p1_hz = 1e3
+p2a_hz = 1e6
+p2b_hz = 1e6
+
+# Start-up: the stand-in bias settles within 2 % tau ln 50 after the supply
+# ramp; 5 us gives 19.56 us and 3 us 11.74 us
+[startup_slow_ramp_worse]
+tau_fast_s = 3e-6
+tau_slow_s = 5e-6
+settle_us = 19.56
+
+[startup_fast_ramp_worse]
+tau_fast_s = 5e-6
+tau_slow_s = 3e-6
+settle_us = 19.56
+
+# a 1 s time constant leaves a few nA at the end of the run: the bench must
+# fail rather than report a settling time
+[startup_never_starts]
+tau_fast_s = 1.0
+tau_slow_s = 1.0

@@ -75,7 +75,7 @@ Two commands do all set-up and checking.
 | Command | What it does |
 |---|---|
 | `make channel` | the main job: the channel bench at the typical corner |
-| `make check` | the tests: pytest on the gm/ID generator and on the transfer, recovery, ratio, power and channel benches' measurements (run on a stand-in channel with known waveforms), then `signoff run` on every configuration in signoff/, and signoff/pending |
+| `make check` | the tests: pytest on the gm/ID generator and on the measurements of the transfer, recovery, ratio, power, channel, preamp_loop and startup benches (run on stand-ins with known answers), then `signoff run` on every configuration in signoff/, and signoff/pending |
 
 `make` builds the gm/ID tables into build/gmid. `.ci/run` installs pytest and
 runs `make` and `make check`.
