@@ -61,10 +61,10 @@ rows carry no figure from sign-off. Their values were worked out
 from the error each of the 90 sample runs prints in the same run's logs, as
 the mean +-3 sigma of each corner's 30 samples.
 
-The spec checks of the whole sign-off run took 1461 s (24 minutes) on this
-machine's 8 cores in the last clean-clone CI run (1539 s in the one before),
+The spec checks of the whole sign-off run took 1390 s to 1539 s (23 to 26
+minutes) on this machine's 8 cores in the last three clean-clone CI runs,
 for 149 ngspice runs of which 90 are threshold samples, and the fault check
-5 s more. The noise bench also prints the range B contributions in
+5 s more; the figures were the same in all three. The noise bench also prints the range B contributions in
 electrons (doc/design_review.rst, R8). Unmet rows and unbuilt parts are
 listed, with their best figures and reasons, in signoff/pending.
 
