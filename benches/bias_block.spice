@@ -6,7 +6,7 @@ bias block testbench with diode loads
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
-X1 ib_pre ib_rst ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
+X1 ib_pre ib_rst ib_flt ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
 
 * ---------------------------------------------------------------- loads
 Vm_pre    ib_pre    load_pre    0

@@ -11,7 +11,7 @@ gain stage loop phase margin at its closed-loop gain
 Vdd   vdd   0    {vdd}
 Vref  vrefs 0    0.9
 Rref  vrefs vref 1k
-Xbias ib_pre ib_rst ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
+Xbias ib_pre ib_rst ib_flt ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
 Vpre  pres  0    0.9
 Rpre  pres  pre  1k
 

@@ -9,7 +9,9 @@ Rref  vref_s vref 1k
 Vrb   range_b 0 0
 Ipre  vdd ib_pre 20u
 Vin   in 0 0.9
-Xpre  in pre prea vref range_b ib_pre vdd 0 preamp
+Vset  settle 0 0
+Iflt  vdd ib_flt 0.27u
+Xpre  in pre prea vref settle range_b ib_pre ib_flt vdd 0 preamp
 Cpre  pre 0 5p
 
 .control

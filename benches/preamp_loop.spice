@@ -16,7 +16,8 @@ Rref  vref_s vref 1k
 Vrb   range_b 0 {range_select * vdd}
 Vlo   vth_lo 0 1.054
 Vhi   vth_hi 0 1.964
-Xdut  in out disc_lo disc_hi vth_lo vth_hi vref range_b vdd 0 docafe
+Vset  settle 0 0
+Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
 Cdet  in 0 10p
 Lfb   pre_dc in 1e9
 Efb   pre_dc 0 xdut.pre 0 1

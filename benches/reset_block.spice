@@ -12,9 +12,10 @@ Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
 Vrb   range_b 0 {range_select * vdd}
-Xbias ib_pre ib_rst ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
-Xpre  in pre prea vref range_b ib_pre vdd 0 preamp
-Xrst  in pre prea vref range_b ib_rst vg vdd 0 reset
+Xbias ib_pre ib_rst ib_flt ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
+Vset  settle 0 0
+Xpre  in pre prea vref settle range_b ib_pre ib_flt vdd 0 preamp
+Xrst  in pre prea vref settle range_b ib_rst vg vdd 0 reset
 Cdet  in  0 10p
 Ileak 0   in {leakage}
 Cpre  pre 0 5p

@@ -7,7 +7,7 @@ bias start-up testbench with supply ramps
 .param ramp=10u
 
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
-X1 ib_pre ib_rst ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
+X1 ib_pre ib_rst ib_flt ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
 
 * ---------------------------------------------------------------- loads
 Vm_pre    ib_pre    load_pre    0

@@ -26,7 +26,8 @@ Rhi   hi_s   vth_hi 1k
 
 * ---- channel and loads
 Xdet  in detector
-Xdut  in out disc_lo disc_hi vth_lo vth_hi vref range_b vdd 0 docafe
+Vset  settle 0 0
+Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
 Cout  out     0 2p
 Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f

@@ -1,24 +1,26 @@
 * =============================================================================
 * preamp.spice    folded-cascode charge preamplifier, two ranges
 * =============================================================================
-.subckt preamp in pre prea vref range_b ibias vdd vss
+.subckt preamp in pre prea vref settle range_b ibias ib_flt vdd vss
 
 * ---------------------------------------------------------------- range logic
 XMRN range_a range_b vss vss sg13_hv_nmos w=1u   l=0.45u  $ minimum inverter
 XMRP range_a range_b vdd vdd sg13_hv_pmos w=2u   l=0.4u  $ minimum inverter
 
-* ---------------------------------------------------------------- VREF decoupling
-* The reference gate sits on the VREF pin. ngspice finds no operating point
-* for the channel with a pseudo-resistor filter in front of it (see the
-* operating-point note), so the filter is not built yet.
-XCVF  vref vss cap_cmim w=57.7u l=57.7u  $ 5 pF on the pin
-
-* ---------------------------------------------------------------- loop clamp
-* Diode-connected NMOS between IN and PRE stay off within 0.6 V. They close
-* the loop when it is far from its operating point, which the simulator needs
-* to find that point, because the reset units alone conduct only nanoamperes.
-XMK1  in   in   pre  vss sg13_hv_nmos w=0.5u l=0.5u  $ smallest, under 1 fF from IN to PRE
-XMK2  pre  pre  in   vss sg13_hv_nmos w=0.5u l=0.5u  $ smallest, under 1 fF from IN to PRE
+* ---------------------------------------------------------------- VREF filter
+* The reference gate sits behind a weak-inversion NMOS pseudo-resistor. Its
+* replica has 7,600 times the W/L and carries 0.27 uA, so the gate line stays
+* stiff while the solver steps gmin. A nanoampere replica collapsed there and
+* left the operating point unfound. The PTAT bias makes R follow rhigh and
+* Vt alone: 0.58 GOhm typical, under 1.1 GOhm at slow so that 1 pS moves
+* the node by under 1 mV.
+XMFQ  ib_flt ib_flt vref vss sg13_hv_nmos w=100u l=4u    $ replica, W/L 25 at 0.27 uA
+XMFR  vrf    ib_flt vref vss sg13_hv_nmos w=0.5u l=128u  $ pseudo-resistor, W/L 1/7600 of the replica
+XCFG  ib_flt vref   cap_cmim w=25.8u l=25.8u             $ 1 pF, holds the gate line to the pin
+XCFV1 vrf    vss    cap_cmim w=63.2u l=63.2u             $ 6 pF
+XCFV2 vrf    vss    cap_cmim w=63.2u l=63.2u             $ 6 pF, R C^2 at least 4e-14 at fast
+XMFX  vrf    settle vref vss sg13_hv_nmos w=0.5u l=20u   $ SETTLE short, 100 kOhm keeps vrf on its capacitor
+XCVP  vref   vss    cap_cmim w=36.5u l=36.5u             $ 2 pF pin decoupling
 
 * ---------------------------------------------------------------- bias mirrors
 XMB0  ibias  ibias vss vss sg13_hv_nmos w=10u  l=4u  $ 20 uA reference diode, gm/ID 5
@@ -26,24 +28,32 @@ XMB1  pbias  ibias vss vss sg13_hv_nmos w=10u  l=4u  $ 20 uA into the PMOS diode
 XMB2  pcas   ibias vss vss sg13_hv_nmos w=2.5u l=4u  $ 5 uA into the PMOS cascode bias
 XMPB0 pbias  pbias vdd vdd sg13_hv_pmos w=10u  l=2u  $ PMOS reference diode
 XMPB1 ncas   pbias vdd vdd sg13_hv_pmos w=2.5u l=2u  $ 5 uA into the NMOS cascode bias
-XMNC0 ncas   ncas  vss vss sg13_hv_nmos w=1u   l=4u  $ Vgs of the cascode plus the sink's Vdsat
-XMPC0 pcas   pcas  vdd vdd sg13_hv_pmos w=1.5u l=4u  $ Vsg of the cascode plus the load's Vdsat
+XMNC0 ncas   ncas  vss vss sg13_hv_nmos w=1u   l=6u  $ Vgs of the cascode plus the sink's Vdsat
+XMPC0 pcas   pcas  vdd vdd sg13_hv_pmos w=1.5u l=8u  $ Vsg of the cascode plus the load's Vdsat
+
+* ---------------------------------------------------------------- tail bias filter
+* The bias core's current noise reached the input through the tail until
+* this 1 MOhm and 5 pF (32 kHz) filtered the tail gate (109 to 33 e- at
+* typical). Filtering the sink gates as well made it worse, because the two
+* sinks' common noise then no longer cancels in the mirror.
+XMRT  pbf    vss   pbias vdd sg13_hv_pmos w=0.5u l=55u  $ triode, about 1 MOhm at typical
+XCT   pbf    vdd   cap_cmim w=57.7u l=57.7u            $ 5 pF
 
 * ---------------------------------------------------------------- input pair
 * Cgs near a third of the detector capacitance, gm/ID 18 for 2.6 mS at 150 uA
-XMT   tail   pbias vdd  vdd  sg13_hv_pmos w=150u  l=2u  ng=6  $ 300 uA tail
+XMT   tail   pbf   vdd  vdd  sg13_hv_pmos w=150u  l=2u  ng=6  $ 300 uA tail
 XM1   fold1  in     tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ inverting input
-XM2   fold2  vref   tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ reference input
+XM2   fold2  vrf    tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ reference input
 
 * ---------------------------------------------------------------- folded cascode
 XMN1  fold1  ibias vss   vss sg13_hv_nmos w=100u l=4u ng=4  $ 200 uA sink, low gm for noise
 XMN2  fold2  ibias vss   vss sg13_hv_nmos w=100u l=4u ng=4  $ 200 uA sink, low gm for noise
-XMC1  outa   ncas  fold1 vss sg13_hv_nmos w=20u  l=0.5u  $ cascode, 50 uA
-XMC2  mirror ncas  fold2 vss sg13_hv_nmos w=20u  l=0.5u  $ cascode, 50 uA
-XMPC1 outa   pcas  load1 vdd sg13_hv_pmos w=20u  l=1u  $ load cascode
-XMPC2 mirror pcas  load2 vdd sg13_hv_pmos w=20u  l=1u  $ load cascode
-XMP1  load1  mirror vdd  vdd sg13_hv_pmos w=20u  l=2u  $ wide-swing mirror load
-XMP2  load2  mirror vdd  vdd sg13_hv_pmos w=20u  l=2u  $ wide-swing mirror load
+XMC1  outa   ncas  fold1 vss sg13_hv_nmos w=40u  l=1u  $ cascode, gm/gds 60 for 84 dB at fast
+XMC2  mirror ncas  fold2 vss sg13_hv_nmos w=40u  l=1u  $ cascode
+XMPC1 outa   pcas  load1 vdd sg13_hv_pmos w=40u  l=2u  $ load cascode
+XMPC2 mirror pcas  load2 vdd sg13_hv_pmos w=40u  l=2u  $ load cascode
+XMP1  load1  mirror vdd  vdd sg13_hv_pmos w=40u  l=2u  $ mirror load, saturated at fast and 117 uA
+XMP2  load2  mirror vdd  vdd sg13_hv_pmos w=40u  l=2u  $ mirror load
 
 * ---------------------------------------------------------------- compensation
 * Range B runs on the fixed capacitor alone for a fast loop; range A adds 4 pF

@@ -1,14 +1,14 @@
 * =============================================================================
 * shaper.spice    pole-zero network and CR-RC passives
 * =============================================================================
-.subckt shaper pre sum out vg vss
+.subckt shaper pre sum out vg vref vss
 
 * ---------------------------------------------------------------- pole-zero cancellation
 * Cd and Mz are 50 feedback units each (5 pF and 50 reset units on the reset
 * gate line), so Rz Cd equals the feedback decay constant in either range.
-* Bottom plates on PRE, the follower's low-impedance side. Mz is one device
-* with m=50 because ngspice finds no operating point with 50 separate
-* weak-inversion instances here, so its mismatch is one draw (pessimistic).
+* Bottom plates on PRE, the follower's low-impedance side. Mz is one kit
+* device with m=50, one mismatch draw with the sigma of all 50 units, and
+* its well is on VREF like every Mf unit.
 XCD1   cancel pre cap_cmim w=8.165u l=8.165u
 XCD2   cancel pre cap_cmim w=8.165u l=8.165u
 XCD3   cancel pre cap_cmim w=8.165u l=8.165u
@@ -59,39 +59,36 @@ XCD47  cancel pre cap_cmim w=8.165u l=8.165u
 XCD48  cancel pre cap_cmim w=8.165u l=8.165u
 XCD49  cancel pre cap_cmim w=8.165u l=8.165u
 XCD50  cancel pre cap_cmim w=8.165u l=8.165u
-XMZ  cancel vg pre pre sg13_hv_pmos w=0.5u l=20u m=50  $ 50 units, 2 MOhm at Vds = 0
-XMK1 cancel cancel pre    vss sg13_hv_nmos w=0.5u l=0.5u  $ same clamp as the preamp's, keeps
-XMK2 pre    pre    cancel vss sg13_hv_nmos w=0.5u l=0.5u  $ Mz's network the mirror of Mf's
+XMZ  cancel vg pre vref sg13_hv_pmos w=1.2u l=48u m=50  $ 50 units, 2 MOhm at Vds = 0
 
 * ---------------------------------------------------------------- CR-RC
-* R2 is 19 rhigh units of 120 um in series and R1 one unit of 124 um, so
-* R2/R1 holds over corners. R1 is 3 % longer than a unit to centre the range A
-* gain at 3.5 mV/fC: the MIM's absolute tolerance moves the charge gain by
-* -10 % to +11 % from slow to fast, which leaves about 2 % of room each side in
-* the channel's event window. C2 sets tau2 = R2 C2 = 0.75 us by the sheet
-* value (163 kOhm a unit); a 120 um unit simulated as 177.6 kOhm, which makes
-* tau2 0.81 us and Cd (R1 || Rz) 0.84 us.
+* R2 is 19 rhigh units of 110 um in series and R1 one unit of 124 um, all
+* 1 um wide, so R2/R1 holds over corners. The gain moves by -9 % to +10 %
+* from slow to fast with the MIM's absolute tolerance, and R2/R1 places it
+* so that the channel's 266.3 and 341.3 fC events both keep about 2 % of room
+* from the 304 fC threshold at the two ends. C2 keeps tau2 = R2 C2 near
+* 0.81 us with units that simulate as 1.48 kOhm/um; Cd (R1 || Rz) is 0.84 us.
 XR1  cancel sum vss rhigh w=1u l=124u  $ 168 kOhm by the sheet value, 184 kOhm as simulated
-XR2a sum  r2n1  vss rhigh w=1u l=120u
-XR2b r2n1 r2n2  vss rhigh w=1u l=120u
-XR2c r2n2 r2n3  vss rhigh w=1u l=120u
-XR2d r2n3 r2n4  vss rhigh w=1u l=120u
-XR2e r2n4 r2n5  vss rhigh w=1u l=120u
-XR2f r2n5 r2n6  vss rhigh w=1u l=120u
-XR2g r2n6 r2n7  vss rhigh w=1u l=120u
-XR2h r2n7 r2n8  vss rhigh w=1u l=120u
-XR2i r2n8 r2n9  vss rhigh w=1u l=120u
-XR2j r2n9 r2n10 vss rhigh w=1u l=120u
-XR2k r2n10 r2n11 vss rhigh w=1u l=120u
-XR2l r2n11 r2n12 vss rhigh w=1u l=120u
-XR2m r2n12 r2n13 vss rhigh w=1u l=120u
-XR2n r2n13 r2n14 vss rhigh w=1u l=120u
-XR2o r2n14 r2n15 vss rhigh w=1u l=120u
-XR2p r2n15 r2n16 vss rhigh w=1u l=120u
-XR2q r2n16 r2n17 vss rhigh w=1u l=120u
-XR2r r2n17 r2n18 vss rhigh w=1u l=120u
-XR2s r2n18 out   vss rhigh w=1u l=120u
-XC2  sum  out cap_cmim w=12.65u l=12.65u  $ 0.24 pF
+XR2a sum  r2n1  vss rhigh w=1u l=110u
+XR2b r2n1 r2n2  vss rhigh w=1u l=110u
+XR2c r2n2 r2n3  vss rhigh w=1u l=110u
+XR2d r2n3 r2n4  vss rhigh w=1u l=110u
+XR2e r2n4 r2n5  vss rhigh w=1u l=110u
+XR2f r2n5 r2n6  vss rhigh w=1u l=110u
+XR2g r2n6 r2n7  vss rhigh w=1u l=110u
+XR2h r2n7 r2n8  vss rhigh w=1u l=110u
+XR2i r2n8 r2n9  vss rhigh w=1u l=110u
+XR2j r2n9 r2n10 vss rhigh w=1u l=110u
+XR2k r2n10 r2n11 vss rhigh w=1u l=110u
+XR2l r2n11 r2n12 vss rhigh w=1u l=110u
+XR2m r2n12 r2n13 vss rhigh w=1u l=110u
+XR2n r2n13 r2n14 vss rhigh w=1u l=110u
+XR2o r2n14 r2n15 vss rhigh w=1u l=110u
+XR2p r2n15 r2n16 vss rhigh w=1u l=110u
+XR2q r2n16 r2n17 vss rhigh w=1u l=110u
+XR2r r2n17 r2n18 vss rhigh w=1u l=110u
+XR2s r2n18 out   vss rhigh w=1u l=110u
+XC2  sum  out cap_cmim w=13.21u l=13.21u  $ 0.26 pF, tau2 0.81 us with R2
 
 * ---- estimated wire loads (remove when drawn)
 CW1 cancel vss 40f
