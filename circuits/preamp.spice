@@ -19,7 +19,8 @@ XMFR  vrf    ib_flt vref vss sg13_hv_nmos w=0.5u l=128u  $ pseudo-resistor, W/L 
 XCFG  ib_flt vref   cap_cmim w=25.8u l=25.8u             $ 1 pF, holds the gate line to the pin
 XCFV1 vrf    vss    cap_cmim w=63.2u l=63.2u             $ 6 pF
 XCFV2 vrf    vss    cap_cmim w=63.2u l=63.2u             $ 6 pF, R C^2 at least 4e-14 at fast
-XMFX  vrf    settle vref vss sg13_hv_nmos w=0.5u l=20u   $ SETTLE short, 100 kOhm keeps vrf on its capacitor
+XMFX  vrfs   settle vref vss sg13_hv_nmos w=0.5u l=0.45u  $ SETTLE short, smallest for 0.1 mV of charge injection
+XRFX  vrfs   vrf    vss      rhigh        w=1u   l=68u    $ 100 kOhm keeps vrf on its capacitor, loop margin in SETTLE
 XCVP  vref   vss    cap_cmim w=36.5u l=36.5u             $ 2 pF pin decoupling
 
 * ---------------------------------------------------------------- bias mirrors
@@ -29,7 +30,7 @@ XMB2  pcas   ibias vss vss sg13_hv_nmos w=2.5u l=4u  $ 5 uA into the PMOS cascod
 XMPB0 pbias  pbias vdd vdd sg13_hv_pmos w=10u  l=2u  $ PMOS reference diode
 XMPB1 ncas   pbias vdd vdd sg13_hv_pmos w=2.5u l=2u  $ 5 uA into the NMOS cascode bias
 XMNC0 ncas   ncas  vss vss sg13_hv_nmos w=1u   l=6u  $ Vgs of the cascode plus the sink's Vdsat
-XMPC0 pcas   pcas  vdd vdd sg13_hv_pmos w=1.5u l=8u  $ Vsg of the cascode plus the load's Vdsat
+XMPC0 pcas   pcas  vdd vdd sg13_hv_pmos w=2u   l=2.5u  $ Vov 1.6 times the cascode's and load's sum, so both keep 0.1 V
 
 * ---------------------------------------------------------------- tail bias filter
 * The bias core's current noise reached the input through the tail until
@@ -46,14 +47,14 @@ XM1   fold1  in     tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ inverting inp
 XM2   fold2  vrf    tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ reference input
 
 * ---------------------------------------------------------------- folded cascode
-XMN1  fold1  ibias vss   vss sg13_hv_nmos w=100u l=4u ng=4  $ 200 uA sink, low gm for noise
-XMN2  fold2  ibias vss   vss sg13_hv_nmos w=100u l=4u ng=4  $ 200 uA sink, low gm for noise
-XMC1  outa   ncas  fold1 vss sg13_hv_nmos w=40u  l=1u  $ cascode, gm/gds 60 for 84 dB at fast
+XMN1  fold1  ibias vss   vss sg13_hv_nmos w=90u  l=4u ng=4  $ 180 uA sink, low gm for noise
+XMN2  fold2  ibias vss   vss sg13_hv_nmos w=90u  l=4u ng=4  $ 180 uA sink, 30 uA in each output branch
+XMC1  outa   ncas  fold1 vss sg13_hv_nmos w=40u  l=1u  $ cascode, gm/gds 90 for 85 dB at fast
 XMC2  mirror ncas  fold2 vss sg13_hv_nmos w=40u  l=1u  $ cascode
-XMPC1 outa   pcas  load1 vdd sg13_hv_pmos w=40u  l=2u  $ load cascode
-XMPC2 mirror pcas  load2 vdd sg13_hv_pmos w=40u  l=2u  $ load cascode
-XMP1  load1  mirror vdd  vdd sg13_hv_pmos w=40u  l=2u  $ mirror load, saturated at fast and 117 uA
-XMP2  load2  mirror vdd  vdd sg13_hv_pmos w=40u  l=2u  $ mirror load
+XMPC1 outa   pcas  load1 vdd sg13_hv_pmos w=120u l=2u  $ load cascode, wide for 0.9 V above outa at fast and 2.7 V
+XMPC2 mirror pcas  load2 vdd sg13_hv_pmos w=120u l=2u  $ load cascode
+XMP1  load1  mirror vdd  vdd sg13_hv_pmos w=80u  l=2u  $ mirror load, Vdsat 0.33 V at fast and 70 uA
+XMP2  load2  mirror vdd  vdd sg13_hv_pmos w=80u  l=2u  $ mirror load
 
 * ---------------------------------------------------------------- compensation
 * Range B runs on the fixed capacitor alone for a fast loop; range A adds 4 pF
@@ -63,7 +64,7 @@ XCCA  outa   comp cap_cmim w=51.6u l=51.6u  $ 4 pF, range A
 XMSC  comp   range_a vss vss sg13_hv_nmos w=10u l=0.45u  $ compensation switch
 
 * ---------------------------------------------------------------- follower
-XMSF  vdd    outa  pre vss sg13_hv_nmos w=50u  l=0.5u ng=5  $ gm 1.5 mS into Cd and Cf
+XMSF  vdd    outa  pre vss sg13_hv_nmos w=100u l=0.5u ng=10  $ gm 2 mS into Cd and Cf, low Vgs for headroom
 XMSB  pre    ibias vss vss sg13_hv_nmos w=50u  l=4u  ng=2  $ 100 uA follower sink
 
 * ---------------------------------------------------------------- feedback units

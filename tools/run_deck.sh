@@ -3,6 +3,8 @@
 # run_deck.sh    run one bench at one corner while designing
 # =============================================================================
 # Usage: tools/run_deck.sh CORNER DECK RUNDIR [CELL.spice ...]
+# VDD_OVERRIDE, TEMP_OVERRIDE, MOS_OVERRIDE (tt, ss, ff), RES_OVERRIDE and
+# CAP_OVERRIDE (res_wcs, cap_bcs, ...) move one corner to a crossing.
 # Writes RUNDIR/run.sp with the kit's corner models, the solver options of
 # signoff/docafe.toml, the cells and the deck, much as signoff assembles it,
 # and runs ngspice there on one thread.
@@ -18,6 +20,9 @@ case $corner in
 esac
 vdd=${VDD_OVERRIDE:-$vdd}
 temp=${TEMP_OVERRIDE:-$temp}
+mos=${MOS_OVERRIDE:-$mos}
+res=${RES_OVERRIDE:-$res}
+cap=${CAP_OVERRIDE:-$cap}
 
 options=$(sed -n 's/^options *= *"\(.*\)"$/\1/p' signoff/docafe.toml)
 [ -n "$options" ] || { echo "run_deck: no [spice] options in signoff/docafe.toml" >&2; exit 2; }
