@@ -2,12 +2,13 @@
 # Makefile    build, tests and sign-off of the Docafe channel
 # =============================================================================
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid check test signoff channel clean
+.PHONY: all gmid layout layout_png rules check test signoff channel clean
 
-all: gmid
+all: gmid layout
 
 # ---------------------------------------------------------------- gm/ID tables
 gmid: build/gmid/gmid_hv_nmos_tt_27C.csv
@@ -17,8 +18,24 @@ build/gmid/gmid_hv_nmos_tt_27C.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py build/gmid --corner ss --temp -40
 	$(PYTHON) tools/gmid.py build/gmid --corner ff --temp 85
 
+# ---------------------------------------------------------------- drawn preamp core
+layout: build/gds/preamp.gds
+
+build/pcells/preamp_pcells.gds: layout/pcells.py
+	$(KLAYOUT_PYTHON) layout/pcells.py $@
+
+build/gds/preamp.gds: layout/preamp.py build/pcells/preamp_pcells.gds
+	$(PYTHON) layout/preamp.py build/pcells/preamp_pcells.gds $@
+
+layout_png: build/gds/preamp.gds
+	klayout -zz -r layout/snapshot.py -rd gds=build/gds/preamp.gds -rd png=doc/preamp_layout.png -rd size=900
+
+# LU.b and wide-metal spacing on the drawn core; never rebuilds the GDS
+rules:
+	$(PYTHON) tools/layout_rules.py build/gds/preamp.gds
+
 # ---------------------------------------------------------------- tests and sign-off
-check: test signoff
+check: test rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -93,11 +93,4 @@ XCF20 in  prea cap_cmim w=8.165u l=8.165u
 XMSA  prea range_a pre  vss sg13_hv_nmos w=20u l=0.45u ng=2  $ 1.8 pF to PRE, few hundred ohm
 XMSR  prea range_b vref vss sg13_hv_nmos w=5u  l=0.45u  $ parks the group at VREF
 
-* ---- estimated wire loads (remove when drawn)
-CW1 in    vss 30f
-CW2 pre   vss 50f
-CW3 outa  vss 20f
-CW4 fold1 vss 20f
-CW5 fold2 vss 20f
-CW6 prea  vss 30f
 .ends preamp
