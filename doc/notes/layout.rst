@@ -1,0 +1,90 @@
+==============================
+Drawn preamp core: failures met
+==============================
+
+1. Design
+=========
+
+layout/pcells.py writes the kit's PCells (one static cell for each size) to
+build/pcells/preamp_pcells.gds, and layout/preamp.py places them with gdstk
+into build/gds/preamp.gds. Every MOS sits in a tile with its gate strap, drain
+and source bars and a tie ring (substrate for NMOS, well for PMOS). The PMOS
+tiles form the top row and the NMOS tiles the bottom row, and one channel of
+M3 tracks between the rows carries every net except IN. Terminals drop to the
+tracks on M2, and the capacitors above the top row drop on M4.
+
+The input pair is three segments of 20 fingers (dummy unit at each end, units
+in ABBA order), with well ties between the segments. The feedback units and
+the 4 pF compensation capacitor sit inside a ring of dummy units, whose plates,
+a TopMetal1 frame and M5 strips in every gap are on vss. IN leaves the array
+on TopMetal2 over the frame, straight down to the pair, and a vss M5 strip
+runs between the pair and the drops of PRE, PREA, comp and outa.
+
+2. Failures and fixes
+=====================
+
+The table lists each failure in the order it was met, with the check that
+showed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Failure
+     - Cause
+     - Fix
+   * - lvs
+     - 9 cap_cmim against 8, one unit on a net of its own
+     - the PREA and PRE bars under the dummy row stopped at their drops, short
+       of the fourth column's lines
+     - the bars run over every column line
+   * - drc
+     - off-grid active, poly and contacts
+     - tile origins computed from tile outlines were off the 5 nm grid
+     - every reference origin is snapped
+   * - drc
+     - V1.b1 to V4.b1
+     - via arrays of more than three rows and columns need 0.29 um spacing
+     - the cut filler widens the spacing for such arrays
+   * - drc
+     - V4.c and V4.c1 at the MIM top-plate drops
+     - the via box was 0.8 um wide on a 0.6 um M4 drop
+     - the via box is the drop's width
+   * - drc
+     - M5.b where the shield met a dummy plate corner
+     - the shield ended on the array's edge
+     - the shield stops 2 um below the array
+   * - drc
+     - TM1.b beside the IN spine
+     - a 2 um spine in the 4.94 um gap between top plates
+     - narrower TopMetal1 (1.66 um, also clear of TM1.a rounding)
+   * - drc
+     - LU.a in the middle of the input pair
+     - 50 um fingers with ties only around the pair leave P+ 27 um from a tie
+     - the pair is three PCells with well-tie columns between them
+   * - extraction
+     - 2.04 fF from IN to PRE
+     - the kit's cmim covers the plate with TopMetal1, and Magic couples its
+       edge to the bottom plate's margin, near 1 fF a unit
+     - the feedback units are drawn with a 2.5 um top pad and a neck to
+       TopMetal1 straps in the column gaps: 0.73 fF
+   * - faults
+     - a shield left floating still passed lvs
+     - a net with no device on it is not compared
+     - the layout fault leaves out the array's drop vias instead
+
+3. Figures
+==========
+
+From `signoff extract signoff/preamp.toml preamp`, the layout adds
+0.73 fF from IN to PRE, none from IN to outa, and 0.007 fF from IN to VDD.
+IN also has 117 fF to the pair's tail (gate heads over the well and the M1
+bus), 36 fF to fold1 and 6.3 fF to PREA.
+
+4. Still open
+=============
+
+The preamp_ratio bench fails a run when IN, PRE or the reset gate line sits
+more than 5 mV from its reference. With mismatch, PRE carries the servo's
+offset (up to 7.3 mV in ten typical samples) and the gate line the buffer's
+(up to 8.7 mV), so 4 of 10 typical samples stop there.
