@@ -73,9 +73,6 @@ def main(out):
                 continue
             region = db.Region(made.begin_shapes_rec(index))
             cell.shapes(index).insert(region.merged())
-    for cell in list(layout.each_cell()):
-        if cell.is_pcell_variant() or cell.is_library_cell() or cell.is_proxy():
-            pass
     keep = {variant_name(*entry) for entry in VARIANTS}
     for index in [cell.cell_index() for cell in layout.each_cell() if cell.name not in keep]:
         if layout.is_valid_cell_index(index):

@@ -162,8 +162,7 @@ class Layout:
         cell = gdstk.Cell(f"tile_{name}")
         cell.add(gdstk.Reference(device))
         drain, gate, source, body = nets.split()
-        ax0, ay0, ax1, ay1 = bbox_of(device, ACTIV)
-        height = ay1
+        _, _, ax1, height = bbox_of(device, ACTIV)
         gates = shapes_of(device, POLY)
         columns = [((b[0][0] + b[1][0]) / 2) for b in shapes_of(device, METALS[M1])]
         sources, drains = columns[0::2], columns[1::2]
@@ -459,7 +458,6 @@ def build(pcells, out):
         cell, box, points = chip.mos_tile(name, kind, variant, nets)
         placed, _ = chip.place(cell, box, points, "top", x, top_channel)
         x = placed[2] + TILE_GAP
-    top_row_end = x
     if in_world[1] > ay - 10:
         raise SystemExit("preamp: the pair reaches the feedback array")
 
@@ -470,7 +468,6 @@ def build(pcells, out):
     label(top, TM2, "in", spine, (in_world[1] + in_y) / 2)
 
     # array nets down to the channel
-    exit_x = placed_pair_right = None
     pair_right = chip.row_boxes["top"][0][2]
     shield_x = pair_right + 1.5
     for index, net in enumerate(("prea", "pre")):
