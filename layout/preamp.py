@@ -144,7 +144,7 @@ class Layout:
         self.pcells = {cell.name: cell for cell in gdstk.read_gds(pcells).cells}
         for cell in self.pcells.values():
             self.lib.add(cell)
-        self.stubs = []      # (level, net, x, y_end) ends away from the channel; the channel end is set later
+        self.stubs = []      # (level, net, x, y) at the terminal; the channel end is drawn later
         self.row_boxes = {"top": [], "bottom": []}
 
     def pcell(self, kind, w, l, ng=1):
@@ -378,7 +378,7 @@ def build(pcells, out):
     for c in range(cols - 1):
         gx = gap_center(c)
         for r0, r1 in ([(0, rows - 1)] if c not in (6, 7, 8, 9) else [(0, 0), (rows - 1, rows - 1)]):
-            y0 = unit_origin(0, r0)[1] - 0.6 - (0 if r0 == 0 else 0)
+            y0 = unit_origin(0, r0)[1] - 0.6
             y1 = unit_origin(0, r1)[1] + side + 0.6
             rect(top, METALS[M5], gx - strip / 2, y0, gx + strip / 2, y1)
     for r in range(rows - 1):
