@@ -79,12 +79,36 @@ showed it.
 From `signoff extract signoff/preamp.toml preamp`, the layout adds
 0.73 fF from IN to PRE, none from IN to outa, and 0.007 fF from IN to VDD.
 IN also has 117 fF to the pair's tail (gate heads over the well and the M1
-bus), 36 fF to fold1 and 6.3 fF to PREA.
+bus), 36 fF to fold1 and 6.3 fF to PREA. Magic finds 1700 fF of wiring in all.
+
+The table gives drawn_gain_ratio from `signoff run signoff/preamp.toml`, over
+the samples whose operating point passed the bench's check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples with a value
+     - gain_ratio
+   * - typical
+     - 6 of 10
+     - 9.720 to 9.737
+   * - slow
+     - 5 of 10
+     - 9.751 to 9.766
+   * - fast
+     - 6 of 10
+     - 9.695 to 9.716
+
+The other 13 samples were rerun by hand from their sign-off decks with the
+PRE and gate-line check widened to 50 mV, outside sign-off, and gave 9.695 to
+9.764. These are no sign-off figures.
 
 4. Still open
 =============
 
 The preamp_ratio bench fails a run when IN, PRE or the reset gate line sits
 more than 5 mV from its reference. With mismatch, PRE carries the servo's
-offset (up to 7.3 mV in ten typical samples) and the gate line the buffer's
-(up to 8.7 mV), so 4 of 10 typical samples stop there.
+offset (up to 7.6 mV over the 30 samples) and the gate line the buffer's
+(up to 9.5 mV), so 13 of 30 samples stop there and the row is not measured.
+IN stays within 0.7 mV of VREF in every sample.
