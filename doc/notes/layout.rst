@@ -20,6 +20,9 @@ a TopMetal1 frame and M5 strips in every gap are on vss. IN leaves the array
 on TopMetal2 over the frame, straight down to the pair, and a vss M5 strip
 runs between the pair and the drops of PRE, PREA, comp and outa.
 
+doc/preamp_layout.png is generated from the GDS by layout/snapshot.py
+(`make layout_png`).
+
 2. Failures and fixes
 =====================
 
