@@ -50,15 +50,16 @@ foreach range 0 1
   end
   reset
   op
-  * offsets of IN and PRE from VREF and of the reset gate line from its
-  * replica, in mV; an operating point that is not settled fails the run
+  * IN from VREF, PRE from IN and the reset gate line from its replica, in
+  * mV. The servo's and the gate buffer's offsets reach 10 mV at 4 sigma, and
+  * an unsettled point is 50 mV off or more.
   let in_off_mv = 1000 * (v(in) - v(vref))
-  let pre_off_mv = 1000 * (v(pre) - v(vref))
+  let pre_off_mv = 1000 * (v(pre) - v(in))
   let vg_off_mv = 1000 * (v(vg) - v(xrst.vgref))
   echo "preamp_ratio: range_b $range, offsets IN $&in_off_mv mV, PRE $&pre_off_mv mV, gate line $&vg_off_mv mV"
-  let op_bad = (abs(in_off_mv) gt 5) or (abs(pre_off_mv) gt 5) or (abs(vg_off_mv) gt 5)
+  let op_bad = (abs(in_off_mv) gt 5) or (abs(pre_off_mv) gt 15) or (abs(vg_off_mv) gt 15)
   if op_bad
-    echo "preamp_ratio: operating point off (IN, PRE or the reset gate line more than 5 mV away)"
+    echo "preamp_ratio: operating point off (IN over 5 mV from VREF, PRE or the gate line over 15 mV off)"
     quit 1
   end
   tran 10n 3.2u 0 5n

@@ -64,3 +64,44 @@ first 100 ns, while the follower's 100 uA sink slews PRE and IN moves up by
 17 mV, and in the units' forward-biased wells on PRE (IN above PRE) during
 the event. The next steps are a stiffer gate buffer within the reset's 5 uA
 and the follower's sink current.
+
+5. Third attempt: wells on VREF
+===============================
+
+The remaining loss came from the units' wells on PRE. A full-scale step takes
+PRE 0.2 V below IN, which forward-biases each unit's IN junction against its
+well and lowers the unit's threshold through the body effect, so a large
+event is reset faster than a small one (and the gate line, coupled to the
+wells, dipped as well). A three-charge deck at slow (20, 200 and 380 fC)
+gave 3.40, 3.35 and 3.21 mV/fC.
+
+The wells of every reset unit, of the cancellation units and of the replica
+now sit on the VREF pin, so a unit's body effect no longer changes during an
+event and the gate line no longer sees PRE. The same deck then gave 3.42,
+3.49 and 3.51 mV/fC: the compression became an expansion, because a
+weak-inversion unit saturates at its forward current once PRE is a few Ut
+below IN, so a large event decays more slowly than a small one while it is
+shaped. The expansion grows with the ratio of peaking time to decay
+constant. Halving the replica current doubled the decay constant (21 us at
+typical, 10.3 us at fast, 45 us at slow) and brought the transfer bench to:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INL, wells on PRE (first channel)
+     - INL, wells on VREF, decay constant doubled
+   * - slow
+     - 1.27 %
+     - 0.25 %
+   * - typical
+     - 0.77 %
+     - 0.49 %
+   * - fast
+     - 0.58 %
+     - 0.86 %
+
+The same saturation sets how fast PRE returns after a large event (about
+300 us for 340 fC at slow). OUT is unaffected, since the cancellation units
+saturate alike, but a range change must wait for PRE (range_switch.rst,
+section 4).
