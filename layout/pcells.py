@@ -10,30 +10,32 @@ import os
 import sys
 
 # ---------------------------------------------------------------- variants
-# (kit cell, w, l, ng); cmim takes w and l only
+# (kit cell, w, l, ng); cmim and rhigh take w and l only
 VARIANTS = [
     ("pmosHV", "1000u", "0.6u", 20),   # one of three segments of the input pair
     ("pmosHV", "150u", "2u", 6),
-    ("pmosHV", "40u", "2u", 1),
+    ("pmosHV", "120u", "2u", 3),
+    ("pmosHV", "80u", "2u", 2),
     ("pmosHV", "10u", "2u", 1),
     ("pmosHV", "2.5u", "2u", 1),
-    ("pmosHV", "1.5u", "8u", 1),
+    ("pmosHV", "2u", "2.5u", 1),
     ("pmosHV", "0.5u", "55u", 1),
     ("pmosHV", "2u", "0.4u", 1),
-    ("nmosHV", "100u", "4u", 4),
+    ("nmosHV", "90u", "4u", 4),
     ("nmosHV", "40u", "1u", 1),
-    ("nmosHV", "50u", "0.5u", 5),
+    ("nmosHV", "100u", "0.5u", 10),
     ("nmosHV", "50u", "4u", 2),
     ("nmosHV", "10u", "4u", 1),
     ("nmosHV", "2.5u", "4u", 1),
     ("nmosHV", "1u", "6u", 1),
     ("nmosHV", "100u", "4u", 1),
     ("nmosHV", "0.5u", "128u", 1),
-    ("nmosHV", "0.5u", "20u", 1),
+    ("nmosHV", "0.5u", "0.45u", 1),
     ("nmosHV", "10u", "0.45u", 1),
     ("nmosHV", "20u", "0.45u", 2),
     ("nmosHV", "5u", "0.45u", 1),
     ("nmosHV", "1u", "0.45u", 1),
+    ("rhigh", "1u", "68u", 1),
     ("cmim", "8.165u", "8.165u", 1),
     ("cmim", "16.3u", "16.3u", 1),
     ("cmim", "25.8u", "25.8u", 1),
@@ -45,11 +47,11 @@ VARIANTS = [
 
 # Texts, pin shapes, heat markers and the substrate-cut marker are dropped:
 # Magic reads 40/0 inside a PMOS as a cut in the substrate.
-DROPPED = {(63, 0), (51, 0), (40, 0)}
+DROPPED = {(63, 0), (51, 0), (52, 0), (40, 0)}
 
 
 def variant_name(kind, w, l, ng):
-    text = f"{kind}_w{w}_l{l}_ng{ng}" if kind != "cmim" else f"cmim_w{w}_l{l}"
+    text = f"{kind}_w{w}_l{l}_ng{ng}" if kind not in ("cmim", "rhigh") else f"{kind}_w{w}_l{l}"
     return text.replace(".", "p").replace("u", "")
 
 
@@ -62,7 +64,11 @@ def main(out):
     layout = db.Layout()
     layout.dbu = 0.001
     for kind, w, l, ng in VARIANTS:
-        params = {"w": w, "l": l} if kind == "cmim" else {"w": w, "l": l, "ng": str(ng)}
+        params = {"w": w, "l": l, "ng": str(ng)}
+        if kind == "cmim":
+            params = {"w": w, "l": l}
+        elif kind == "rhigh":
+            params = {"w": w, "l": l, "b": "0"}
         made = layout.create_cell(kind, "SG13_dev", params)
         if made is None or made.bbox().empty():
             sys.exit(f"pcells: the kit gave no {kind} for {params}")

@@ -2,6 +2,7 @@
 # preamp.py    drawn preamplifier core, gdstk
 # =============================================================================
 """python3 layout/preamp.py PCELLS.gds OUT.gds"""
+import math
 import sys
 from pathlib import Path
 
@@ -88,16 +89,16 @@ def shapes_of(cell, layer):
 
 
 # ---------------------------------------------------------------- devices
-# name, kind, variant (w, l, ng), d g s b; the order along each row
+# name, kind, variant (w, l, ng), d g s b (a resistor: ends and bulk); the order along each row
 TOP_ROW = [
     ("MT", "p", ("150u", "2u", 6), "tail pbf vdd vdd"),
-    ("MPC1", "p", ("40u", "2u", 1), "outa pcas load1 vdd"),
-    ("MP1", "p", ("40u", "2u", 1), "load1 mirror vdd vdd"),
-    ("MP2", "p", ("40u", "2u", 1), "load2 mirror vdd vdd"),
-    ("MPC2", "p", ("40u", "2u", 1), "mirror pcas load2 vdd"),
+    ("MPC1", "p", ("120u", "2u", 3), "outa pcas load1 vdd"),
+    ("MP1", "p", ("80u", "2u", 2), "load1 mirror vdd vdd"),
+    ("MP2", "p", ("80u", "2u", 2), "load2 mirror vdd vdd"),
+    ("MPC2", "p", ("120u", "2u", 3), "mirror pcas load2 vdd"),
     ("MPB0", "p", ("10u", "2u", 1), "pbias pbias vdd vdd"),
     ("MPB1", "p", ("2.5u", "2u", 1), "ncas pbias vdd vdd"),
-    ("MPC0", "p", ("1.5u", "8u", 1), "pcas pcas vdd vdd"),
+    ("MPC0", "p", ("2u", "2.5u", 1), "pcas pcas vdd vdd"),
     ("MRP", "p", ("2u", "0.4u", 1), "range_a range_b vdd vdd"),
     ("MRT", "p", ("0.5u", "55u", 1), "pbf vss pbias vdd"),
 ]
@@ -106,18 +107,19 @@ BOTTOM_ROW = [
     ("MSR", "n", ("5u", "0.45u", 1), "prea range_b vref vss"),
     ("MSA", "n", ("20u", "0.45u", 2), "prea range_a pre vss"),
     ("MSC", "n", ("10u", "0.45u", 1), "comp range_a vss vss"),
-    ("MN1", "n", ("100u", "4u", 4), "fold1 ibias vss vss"),
+    ("MN1", "n", ("90u", "4u", 4), "fold1 ibias vss vss"),
     ("MC1", "n", ("40u", "1u", 1), "outa ncas fold1 vss"),
     ("MC2", "n", ("40u", "1u", 1), "mirror ncas fold2 vss"),
-    ("MN2", "n", ("100u", "4u", 4), "fold2 ibias vss vss"),
-    ("MSF", "n", ("50u", "0.5u", 5), "vdd outa pre vss"),
+    ("MN2", "n", ("90u", "4u", 4), "fold2 ibias vss vss"),
+    ("MSF", "n", ("100u", "0.5u", 10), "vdd outa pre vss"),
     ("MSB", "n", ("50u", "4u", 2), "pre ibias vss vss"),
     ("MB0", "n", ("10u", "4u", 1), "ibias ibias vss vss"),
     ("MB1", "n", ("10u", "4u", 1), "pbias ibias vss vss"),
     ("MB2", "n", ("2.5u", "4u", 1), "pcas ibias vss vss"),
     ("MNC0", "n", ("1u", "6u", 1), "ncas ncas vss vss"),
     ("MFQ", "n", ("100u", "4u", 1), "ib_flt ib_flt vref vss"),
-    ("MFX", "n", ("0.5u", "20u", 1), "vrf settle vref vss"),
+    ("MFX", "n", ("0.5u", "0.45u", 1), "vrfs settle vref vss"),
+    ("RFX", "r", ("1u", "68u", 1), "vrfs vrf vss"),
     ("MFR", "n", ("0.5u", "128u", 1), "vrf ib_flt vref vss"),
 ]
 # MIMs outside the feedback array: name, side, top net, bottom net
@@ -130,6 +132,9 @@ MIMS = [
     ("CFV2", "63.2u", "vrf", "vss"),
 ]
 PORTS = ["in", "pre", "prea", "vref", "settle", "range_b", "ibias", "ib_flt", "vdd", "vss"]
+# internal nets that the channel's benches probe, labelled on their tracks
+PROBED = ["vrf", "vrfs", "outa", "tail", "fold1", "fold2", "mirror", "pbias", "pbf", "ncas", "pcas", "comp",
+          "range_a"]
 
 TILE_GAP = 2.0       # between tile outlines, wells included
 RING_CLEAR = 1.0     # device to its guard ring
@@ -199,6 +204,29 @@ class Layout:
         if kind == "p":
             rect(cell, NWELL, *box)
         return cell, box, points
+
+    # ------------------------------------------------------------ one rhigh tile
+    def resistor_tile(self, name, variant, nets):
+        """A rhigh turned to run along x, both heads towards the channel, in a
+        substrate tie ring. Local frame and return values as for a MOS tile.
+        """
+        w, l, _ = variant
+        cell = gdstk.Cell(f"tile_{name}")
+        cell.add(gdstk.Reference(self.pcell("rhigh", w, l), rotation=-math.pi / 2))
+        first, second, _ = nets.split()
+        heads = shapes_of(cell, METALS[M1])
+        points = []
+        for net, head in zip((first, second), heads):
+            hx, hy = (head[0][0] + head[1][0]) / 2, (head[0][1] + head[1][1]) / 2
+            rect(cell, METALS[M1], hx - STUB / 2, hy - 0.2, hx + STUB / 2, hy + 0.2)
+            points.append((net, hx, hy))
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        outer = self.ring(cell, (x0 - RING_CLEAR, y0 - RING_CLEAR, x1 + RING_CLEAR, y1 + RING_CLEAR), "n")
+        points.append(("vss", outer[2] - 0.8, outer[1] + 0.25))
+        for point in points:
+            via(cell, M1, point[1] - STUB / 2, point[2] - 0.2, point[1] + STUB / 2, point[2] + 0.2, pads=False)
+            rect(cell, METALS[M2], point[1] - STUB / 2, point[2] - 0.2, point[1] + STUB / 2, point[2] + 0.2)
+        return cell, outer, points
 
     def ring(self, cell, inner, kind):
         """Tie ring around the inner box: 0.5 um active, contacts every 0.6 um, M1 over it."""
@@ -517,7 +545,8 @@ def build(pcells, out):
     # ---------------------------------------------------------------- bottom row
     nets_seen = sorted({net for _, net, _, _ in chip.stubs} | {net for net, _, _ in m4_stubs})
     order = ["vdd", "range_a", "range_b", "settle", "prea", "pre", "comp", "outa", "mirror", "load1", "load2",
-             "pcas", "ncas", "pbias", "pbf", "tail", "fold1", "fold2", "ibias", "ib_flt", "vrf", "vref", "vss"]
+             "pcas", "ncas", "pbias", "pbf", "tail", "fold1", "fold2", "ibias", "ib_flt", "vrf", "vrfs", "vref",
+             "vss"]
     missing = set(nets_seen) - set(order)
     if missing:
         raise SystemExit(f"preamp: no track for {sorted(missing)}")
@@ -529,7 +558,10 @@ def build(pcells, out):
     bottom_channel = y + TRACK_GAP - CHANNEL_GAP
     x = min(box[0] for box in chip.row_boxes["top"]) - 40.0
     for name, kind, variant, nets in BOTTOM_ROW:
-        cell, box, points = chip.mos_tile(name, kind, variant, nets)
+        if kind == "r":
+            cell, box, points = chip.resistor_tile(name, variant, nets)
+        else:
+            cell, box, points = chip.mos_tile(name, kind, variant, nets)
         placed, _ = chip.place(cell, box, points, "bottom", x, bottom_channel)
         x = placed[2] + TILE_GAP
 
@@ -548,7 +580,7 @@ def build(pcells, out):
     for net, xs in spans.items():
         t0, t1 = tracks[net]
         rect(top, METALS[M3], min(xs) - 0.5, t0, max(xs) + 0.5, t1)
-        if net in PORTS:
+        if net in PORTS or net in PROBED:
             label(top, M3, net, min(xs), (t0 + t1) / 2)
     check_stubs(chip.stubs, m4_stubs, tracks)
 
