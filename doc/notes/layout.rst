@@ -13,12 +13,22 @@ tiles form the top row and the NMOS tiles the bottom row, and one channel of
 M3 tracks between the rows carries every net except IN. Terminals drop to the
 tracks on M2, and the capacitors above the top row drop on M4.
 
+The load mirror and load cascodes are drawn with 40 um fingers (two for MP1
+and MP2, three for MPC1 and MPC2), because a single 120 um finger would reach
+the feedback array. lvs merges the fingers and compares the total width. The
+SETTLE resistor RFX (rhigh, 1 um by 68 um, straight) lies in the bottom row,
+turned so that both heads face the channel, inside a substrate tie ring on vss.
+
 The input pair is three segments of 20 fingers (dummy unit at each end, units
 in ABBA order), with well ties between the segments. The feedback units and
 the 4 pF compensation capacitor sit inside a ring of dummy units, whose plates,
 a TopMetal1 frame and M5 strips in every gap are on vss. IN leaves the array
 on TopMetal2 over the frame, straight down to the pair, and a vss M5 strip
 runs between the pair and the drops of PRE, PREA, comp and outa.
+
+Besides the ports, the internal nets that the channel's benches probe carry
+labels on their M3 tracks: vrf, vrfs, outa, tail, fold1, fold2, mirror, pbias,
+pbf, ncas, pcas, comp and range_a.
 
 doc/preamp_layout.png is generated from the GDS by layout/snapshot.py
 (`make layout_png`).
@@ -75,17 +85,27 @@ showed it.
      - a shield left floating still passed lvs
      - a net with no device on it is not compared
      - the layout fault leaves out the array's drop vias instead
+   * - lvs
+     - rhigh 0 in the layout against 1, vrf and vrfs unmatched
+     - the schematic moved MFX to vrfs and added RFX from vrfs to vrf
+     - an RFX tile in the bottom row and a vrfs track, MFX redrawn at
+       0.5/0.45 um
 
 3. Figures
 ==========
 
 From `signoff extract signoff/preamp.toml preamp`, the layout adds
-0.73 fF from IN to PRE, none from IN to outa, and 0.007 fF from IN to VDD.
-IN also has 117 fF to the pair's tail (gate heads over the well and the M1
-bus), 36 fF to fold1 and 6.3 fF to PREA. Magic finds 1700 fF of wiring in all.
+0.73 fF from IN to PRE and none from IN to outa or VDD. IN also has 117 fF to
+the pair's tail (gate heads over the well and the M1 bus), 36 fF to fold1,
+31 fF to vss, 6.3 fF to PREA and 6.2 fF to fold2. Magic finds 1766 fF of wiring
+in all.
 
-The table gives drawn_gain_ratio from `signoff run signoff/preamp.toml`, over
-the samples whose operating point passed the bench's check.
+Magic extracts the body of RFX as a node of its own, with 13.3 fF to vss and
+under 0.1 fF to vrf and vrfs, and sign-off ties that node to ground through
+1e15 ohm. That capacitance is therefore left out of the simulations.
+
+The table gives drawn_gain_ratio from `signoff run signoff/preamp.toml -j 2`,
+in which every sample passed the bench's operating-point check.
 
 .. list-table::
    :header-rows: 1
@@ -94,24 +114,23 @@ the samples whose operating point passed the bench's check.
      - Samples with a value
      - gain_ratio
    * - typical
-     - 6 of 10
-     - 9.720 to 9.737
+     - 10 of 10
+     - 9.717 to 9.740
    * - slow
-     - 5 of 10
-     - 9.751 to 9.766
+     - 10 of 10
+     - 9.749 to 9.769
    * - fast
-     - 6 of 10
-     - 9.695 to 9.716
+     - 10 of 10
+     - 9.686 to 9.717
 
-The other 13 samples were rerun by hand from their sign-off decks with the
-PRE and gate-line check widened to 50 mV, outside sign-off, and gave 9.695 to
-9.764. These are no sign-off figures.
+Over the 30 samples, PRE sits up to 5.1 mV from IN (the servo's offset), the
+reset gate line up to 10.2 mV from its replica (the buffer's) and IN within
+0.6 mV of VREF.
 
 4. Still open
 =============
 
-The preamp_ratio bench fails a run when IN, PRE or the reset gate line sits
-more than 5 mV from its reference. With mismatch, PRE carries the servo's
-offset (up to 7.6 mV over the 30 samples) and the gate line the buffer's
-(up to 9.5 mV), so 13 of 30 samples stop there and the row is not measured.
-IN stays within 0.7 mV of VREF in every sample.
+The extracted netlist names its devices X0 to X147, one for each finger, so a
+probe of a schematic device inside the preamp (the noise bench's xm1, xm2,
+xmn1 and xmn2) finds nothing in it. Net names are kept, because sign-off
+renames every matched net after the schematic, with or without a label.
