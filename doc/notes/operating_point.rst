@@ -36,10 +36,12 @@ are operating points of the whole channel at the three corners in both ranges
        iterations. The channel's nanoampere nodes need more once gmin falls
        below a nanosiemens, so dynamic gmin, true gmin and source stepping
        all gave up at slow, and ngspice took the transient fallback.
-     - itl2=1000 in [spice] options. With it every operating point of the
-       channel converged by gmin stepping at the three corners, in both
-       ranges, with SETTLE high or low, with and without the clamps, where
-       half of them had failed before. gminfactor, gminsteps, srcsteps,
+     - itl2 raised in [spice] options. With 1000 every nominal operating
+       point of the channel converged by gmin stepping at the three corners,
+       in both ranges, with SETTLE high or low, with and without the clamps,
+       where half of them had failed before. One mismatch sample of the
+       recovery bench at slow (seed 9) still failed in range B, and
+       converged with 5000, which is now set. gminfactor, gminsteps, srcsteps,
        reltol, vntol, a larger gmin and full .nodeset lists were tried first
        and did not help, apart from a .nodeset copied from the exact answer.
    * - The VREF filter's first replica carried 35 pA. While gmin stepping
