@@ -51,10 +51,10 @@ XMN1  fold1  ibias vss   vss sg13_hv_nmos w=90u  l=4u ng=4  $ 180 uA sink, low g
 XMN2  fold2  ibias vss   vss sg13_hv_nmos w=90u  l=4u ng=4  $ 180 uA sink, 30 uA in each output branch
 XMC1  outa   ncas  fold1 vss sg13_hv_nmos w=40u  l=1u  $ cascode, gm/gds 90 for 85 dB at fast
 XMC2  mirror ncas  fold2 vss sg13_hv_nmos w=40u  l=1u  $ cascode
-XMPC1 outa   pcas  load1 vdd sg13_hv_pmos w=120u l=2u  $ load cascode, wide for 0.9 V above outa at fast and 2.7 V
-XMPC2 mirror pcas  load2 vdd sg13_hv_pmos w=120u l=2u  $ load cascode
-XMP1  load1  mirror vdd  vdd sg13_hv_pmos w=80u  l=2u  $ mirror load, Vdsat 0.33 V at fast and 70 uA
-XMP2  load2  mirror vdd  vdd sg13_hv_pmos w=80u  l=2u  $ mirror load
+XMPC1 outa   pcas  load1 vdd sg13_hv_pmos w=120u l=2u ng=3 $ load cascode, wide for 0.9 V above outa at fast and 2.7 V
+XMPC2 mirror pcas  load2 vdd sg13_hv_pmos w=120u l=2u ng=3 $ load cascode
+XMP1  load1  mirror vdd  vdd sg13_hv_pmos w=80u  l=2u ng=2 $ mirror load, Vdsat 0.33 V at fast and 70 uA
+XMP2  load2  mirror vdd  vdd sg13_hv_pmos w=80u  l=2u ng=2 $ mirror load
 
 * ---------------------------------------------------------------- compensation
 * Range B runs on the fixed capacitor alone for a fast loop; range A adds 4 pF
