@@ -5,12 +5,23 @@ whole channel event sequence, both ranges
 .include circuits/docafe.spice
 .include benches/detector.spice
 
+* ---- timing
+* The four range A events leave PRE about 325 mV low at slow, from where the
+* reset brings it back at about 0.5 mV/us (within 2 mV of VREF near 880 us;
+* 410 us at typical). The range change waits for that, as the event logic
+* will, and SETTLE stays high for 40 us after it, inside the 50 us blanking.
+.param t_change = 950u
+.param t_settle = 40u
+.param t_stop   = 1050u
+
 * ---- pins
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
-Vrb   rb_s   0 pwl(0 0 250u 0 250.01u {vdd})
+Vrb   rb_s   0 pwl(0 0 {t_change} 0 {t_change + 10n} {vdd})
 Rrb   rb_s   range_b 1k
+Vset  set_s  0 pwl(0 0 {t_change} 0 {t_change + 10n} {vdd} {t_change + t_settle} {vdd} {t_change + t_settle + 10n} 0)
+Rset  set_s  settle 1k
 Vlo   lo_s   0 1.054
 Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
@@ -18,7 +29,6 @@ Rhi   hi_s   vth_hi 1k
 
 * ---- channel and loads
 Xdet  in detector
-Vset  settle 0 0
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
 Cout  out     0 2p
 Clo   disc_lo 0 50f
@@ -31,69 +41,54 @@ Iq 0 in pwl(0 0
 + 70u 0 70.005u 12.18u 70.020u 12.18u 70.025u 0
 + 130u 0 130.005u 13.315u 130.020u 13.315u 130.025u 0
 + 190u 0 190.005u 17.065u 190.020u 17.065u 190.025u 0
-+ 310u 0 310.005u 1u 310.020u 1u 310.025u 0)
++ {t_change + 60u} 0 {t_change + 60.005u} 1u {t_change + 60.020u} 1u {t_change + 60.025u} 0)
 
 .control
-* loop state in the constant plot, so it outlasts each analysis
-let op_off = 1
-let t_good = 0
+save in out vref vdd disc_lo disc_hi xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
+
+* guards in the constant plot
+let op_in = 0
+let op_pre = 0
+let op_vg = 0
+let op_sint = 0
+let op_vrf = 0
 let t_end = -1
-let t_start_off = 1
-* operating point, again with a larger gmin while ngspice's transient
-* fallback leaves the reset gate line off its replica
-foreach op_gmin 1e-15 1e-13 3e-13 1e-12 3e-12
-  if op_off gt 0.015
-    reset
-    option gmin=$op_gmin abstol=1e-14
-    op
-    let op_off = abs(v(xdut.vg) - v(xdut.xrst.vgref))
-  end
-end
-let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
-if bad
-  echo "channel: no valid operating point (IN or PRE away from VREF)"
+
+* ---------------------------------------------------------------- operating point
+op
+let off_in = abs(v(in) - v(vref))
+let off_pre = abs(v(xdut.pre) - v(in))
+let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
+let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
+if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+  echo "channel: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
   quit 1
 end
-* ngspice's transient fallback for the operating point can leave the reset
-* gate line and the servo unsettled, which gave wrong figures
-if abs(v(xdut.vg) - v(xdut.xrst.vgref)) gt 0.015
-  echo "channel: operating point unsettled (reset gate line off its replica)"
+let op_in = v(in)
+let op_pre = v(xdut.pre)
+let op_vg = v(xdut.vg)
+let op_sint = v(xdut.xrst.sint)
+let op_vrf = v(xdut.xpre.vrf)
+
+* ---------------------------------------------------------------- transient
+tran 20n 1050u 0 50n
+let t_end = time[length(time) - 1]
+if t_end lt 1050e-6 * 0.999
+  echo "channel: transient stopped at $&t_end s"
+  quit 1
+end
+let start_off = abs(v(in)[0] - op_in) + abs(v(xdut.pre)[0] - op_pre) + abs(v(xdut.vg)[0] - op_vg)
+let start_off = start_off + abs(v(xdut.xrst.sint)[0] - op_sint) + abs(v(xdut.xpre.vrf)[0] - op_vrf)
+if start_off gt 1e-3
+  echo "channel: transient starts $&start_off V away from the checked operating point"
   quit 1
 end
 
-* transient with 7 ns steps, tried at abstol 1e-12 and then at 1e-14,
-* whose own operating point is the one checked above, then with longer
-* steps. With 20 ns steps about 1 % of the transients stopped with
-* 'timestep too small' on VREF after an event or a comparator edge.
-let t_good = 0
-foreach t_try 1 2 3
-  if t_good eq 0
-    if $t_try eq 1
-      option abstol=1e-12
-    else
-      option abstol=1e-14
-    end
-    if $t_try eq 3
-      tran 50n 370u 0 20n
-    else
-      tran 50n 370u 0 7n
-    end
-    let t_end = -1
-    let t_end = time[length(time) - 1]
-    let t_start_off = 1
-    let t_start_off = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
-    let t_good = (t_end ge 370e-6 * 0.999) and (t_start_off le 0.015)
-    if t_good eq 0
-      echo "channel: transient try $t_try stopped early or started unsettled"
-    end
-  end
-end
-if t_good eq 0
-  echo "channel: transient stopped early or started unsettled in every try"
-  quit 1
-end
+* ---------------------------------------------------------------- decisions
+let t_change = 950e-6
+let blanking = 50e-6
 let half = v(vdd)[0] / 2
-compose starts values 10e-6 70e-6 130e-6 190e-6 310e-6
+compose starts values 10e-6 70e-6 130e-6 190e-6 1010e-6
 compose want_lo values 0 1 1 1 1
 compose want_hi values 0 0 0 1 0
 let errors = 0
@@ -101,7 +96,7 @@ let fired = 0
 
 * expected decisions, one window per event
 let k = 0
-while k < 5
+while k lt 5
   let t0 = starts[k]
   let t1 = t0 + 40e-6
   let peak_lo = -1
@@ -119,37 +114,49 @@ while k < 5
   let k = k + 1
 end
 
-* extra pulses, outside the 50 us after the range change
+* every rising edge outside the blanking after the range change
 let rises = 0
 let n = 1
-while n < 20
+while n lt 20
   let t_lo = -1
   meas tran t_lo when v(disc_lo)=$&half rise=$&n
   if t_lo lt 0
     break
   end
-  if (t_lo lt 250e-6) or (t_lo gt 300e-6)
+  if (t_lo lt t_change) or (t_lo gt t_change + blanking)
     let rises = rises + 1
   end
   let n = n + 1
 end
 let n = 1
-while n < 20
+while n lt 20
   let t_hi = -1
   meas tran t_hi when v(disc_hi)=$&half rise=$&n
   if t_hi lt 0
     break
   end
-  if (t_hi lt 250e-6) or (t_hi gt 300e-6)
+  if (t_hi lt t_change) or (t_hi gt t_change + blanking)
     let rises = rises + 1
   end
   let n = n + 1
 end
 let errors = errors + abs(rises - fired)
 
+* ---------------------------------------------------------------- range B baseline
 let base_b = -1
-meas tran base_b find v(out) at=309u
-let baseline_b_mv = 1000 * (base_b - 0.9)
-print errors baseline_b_mv
+let pin_b = -1
+let pre_change = -1
+let pin_change = -1
+meas tran base_b find v(out) at=1009u
+meas tran pin_b find v(vref) at=1009u
+meas tran pre_change find v(xdut.pre) at=950u
+meas tran pin_change find v(vref) at=950u
+if (base_b lt 0) or (pin_b lt 0) or (pre_change lt 0) or (pin_change lt 0)
+  echo "channel: baseline measure failed"
+  quit 1
+end
+let baseline_b_mv = 1000 * (base_b - pin_b)
+let pre_at_change_mv = 1000 * (pre_change - pin_change)
+print errors baseline_b_mv pre_at_change_mv
 .endc
 .end

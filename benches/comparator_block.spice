@@ -200,12 +200,18 @@ end
 print delay_ns
 
 * shaped pulses
-let t_fire_above = -1
-let t_fire_below = -1
-meas tran t_fire_above when v(out4)=v(half) rise=1
-meas tran t_fire_below when v(out5)=v(half) rise=1
-let fires_7mv = t_fire_above gt 0
-let fires_below = t_fire_below gt 0
+* the pulse below the threshold must not fire, so its output's peak is read
+* rather than a crossing that a measure would not find
+let out_above = -1
+let out_below = -1
+meas tran out_above max v(out4) from=5u
+meas tran out_below max v(out5) from=5u
+if (out_above lt 0) or (out_below lt 0)
+  echo "comparator_block: shaped pulse measure failed"
+  quit 1
+end
+let fires_7mv = out_above gt v(half)[0]
+let fires_below = out_below gt v(half)[0]
 meas tran peak_above max v(inp4)
 meas tran peak_below max v(inp5)
 let peak_above_mv = (peak_above - v(inn4)[0])*1000

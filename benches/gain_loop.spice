@@ -62,7 +62,7 @@ let loop_db  = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let crossing = -1
 meas ac crossing when loop_db=0 fall=last
-if crossing < 0
+if crossing lt 0
   echo "gain_loop: no unity crossing"
   quit 1
 end

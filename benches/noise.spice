@@ -5,8 +5,8 @@ equivalent noise charge in both ranges
 * The detector's 2qI noise is a diode's shot noise copied into IN. ngspice
 * has no noise in transient, so the gain per electron comes from a 10 fC
 * transient and the noise from .noise at the same operating point. In range B
-* the bench also prints the main contributions in electrons, summed in
-* squares over each device's noise generators (review finding R8).
+* the bench also prints the main contributions in electrons from each
+* device's total in .noise, which adds its generators in squares.
 .include circuits/docafe.spice
 .include benches/detector.spice
 
@@ -14,167 +14,159 @@ equivalent noise charge in both ranges
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
+Vset  set_s  0 0
+Rset  set_s  settle 1k
+Vrb   rb_s   0 {range_select * vdd}
+Rrb   rb_s   range_b 1k
 Vlo   lo_s   0 1.054
 Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
 Rhi   hi_s   vth_hi 1k
+.param range_select = 1
 
 * ---- channel and loads
 Xdet  in detector
-Vset  settle 0 0
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
 Cout  out     0 2p
 Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f
-Vrb   range_b 0 {range_select * vdd}
-.param range_select = 1
 
+* ---- 10 fC for the gain, and the input of .noise
 Iq 0 in dc 0 ac 1 pwl(0 0 10u 0 10.005u 0.5u 10.020u 0.5u 10.025u 0)
 
 .control
-* loop state in the constant plot, so it outlasts each analysis
-let op_off = 1
-let t_good = 0
+save in out vref xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
+
+* guards in the constant plot
+let op_in = 0
+let op_pre = 0
+let op_vg = 0
+let op_sint = 0
+let op_vrf = 0
 let t_end = -1
-let t_start_off = 1
-* results live in the constant plot, so they outlast each analysis
+let noise_rms = -1
 let enc_e = -1
 let enc_a_e = -1
-let n_total_b = -1
-let noise_rms = -1
+let vpe_b = -1
 let n_detector = -1
 let n_input_pair = -1
 let n_fold_sinks = -1
 let n_reset_b = -1
 let n_reset_off = -1
 let n_servo_sink = -1
+let n_servo_shift = -1
 let n_cancel = -1
+let n_r1 = -1
+let n_vref_filter = -1
 let n_bias_core = -1
 let n_vref_pin = -1
-let vpe_b = -1
+let n_total_b = -1
+
 foreach range 1 0
   alterparam range_select = $range
   reset
-  * operating point, again with a larger gmin while ngspice's transient
-  * fallback leaves the reset gate line off its replica
-  let op_off = 1
-  foreach op_gmin 1e-15 1e-13 3e-13 1e-12 3e-12
-    if op_off gt 0.015
-      reset
-      option gmin=$op_gmin abstol=1e-14
-      op
-      let op_off = abs(v(xdut.vg) - v(xdut.xrst.vgref))
-    end
+
+  * ---------------------------------------------------------------- operating point
+  op
+  let off_in = abs(v(in) - v(vref))
+  let off_pre = abs(v(xdut.pre) - v(in))
+  let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
+  let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
+  if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+    echo "noise: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
+    quit 1
   end
-let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
-if bad
-  echo "no valid operating point (IN or PRE away from VREF)"
-  quit 1
-end
-* ngspice's transient fallback for the operating point can leave the reset
-* gate line and the servo unsettled, which gave wrong figures
-if abs(v(xdut.vg) - v(xdut.xrst.vgref)) gt 0.015
-  echo "noise: operating point unsettled (reset gate line off its replica)"
-  quit 1
-end
+  let op_in = v(in)
+  let op_pre = v(xdut.pre)
+  let op_vg = v(xdut.vg)
+  let op_sint = v(xdut.xrst.sint)
+  let op_vrf = v(xdut.xpre.vrf)
+
+  * ---------------------------------------------------------------- noise
   noise v(out) iq dec 20 1k 100meg 1000
   let noise_rms = onoise_total
   if $range gt 0
+    * A MOS device's total has a trailing space in its name and holds both of
+    * its generators named 'flicker'. The rhigh total is not a sum in squares,
+    * so R1 is summed from its own generators.
     let n_detector = onoise_total_d.xdet.dshot^2
-    let n_input_pair = onoise_total_n.xdut.xpre.xm1.nsg13_hv_pmos_idid^2 + onoise_total_n.xdut.xpre.xm1.nsg13_hv_pmos_flicker^2 + onoise_total_n.xdut.xpre.xm1.nsg13_hv_pmos_igig^2 + onoise_total_n.xdut.xpre.xm1.nsg13_hv_pmos_rgate^2 + onoise_total_n.xdut.xpre.xm1.nsg13_hv_pmos_rbulk^2 + onoise_total_n.xdut.xpre.xm1.nsg13_hv_pmos_rwell^2 + onoise_total_n.xdut.xpre.xm2.nsg13_hv_pmos_idid^2 + onoise_total_n.xdut.xpre.xm2.nsg13_hv_pmos_flicker^2 + onoise_total_n.xdut.xpre.xm2.nsg13_hv_pmos_igig^2 + onoise_total_n.xdut.xpre.xm2.nsg13_hv_pmos_rgate^2 + onoise_total_n.xdut.xpre.xm2.nsg13_hv_pmos_rbulk^2 + onoise_total_n.xdut.xpre.xm2.nsg13_hv_pmos_rwell^2
-    let n_fold_sinks = onoise_total_n.xdut.xpre.xmn1.nsg13_hv_nmos_idid^2 + onoise_total_n.xdut.xpre.xmn1.nsg13_hv_nmos_flicker^2 + onoise_total_n.xdut.xpre.xmn1.nsg13_hv_nmos_igig^2 + onoise_total_n.xdut.xpre.xmn1.nsg13_hv_nmos_rgate^2 + onoise_total_n.xdut.xpre.xmn1.nsg13_hv_nmos_rbulk^2 + onoise_total_n.xdut.xpre.xmn1.nsg13_hv_nmos_rwell^2 + onoise_total_n.xdut.xpre.xmn2.nsg13_hv_nmos_idid^2 + onoise_total_n.xdut.xpre.xmn2.nsg13_hv_nmos_flicker^2 + onoise_total_n.xdut.xpre.xmn2.nsg13_hv_nmos_igig^2 + onoise_total_n.xdut.xpre.xmn2.nsg13_hv_nmos_rgate^2 + onoise_total_n.xdut.xpre.xmn2.nsg13_hv_nmos_rbulk^2 + onoise_total_n.xdut.xpre.xmn2.nsg13_hv_nmos_rwell^2
-    let n_reset_b = onoise_total_n.xdut.xrst.xmfb.nsg13_hv_pmos_idid^2 + onoise_total_n.xdut.xrst.xmfb.nsg13_hv_pmos_flicker^2 + onoise_total_n.xdut.xrst.xmfb.nsg13_hv_pmos_igig^2 + onoise_total_n.xdut.xrst.xmfb.nsg13_hv_pmos_rgate^2 + onoise_total_n.xdut.xrst.xmfb.nsg13_hv_pmos_rbulk^2 + onoise_total_n.xdut.xrst.xmfb.nsg13_hv_pmos_rwell^2
-    let n_reset_off = onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos_idid^2 + onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos_flicker^2 + onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos_igig^2 + onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos_rgate^2 + onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos_rbulk^2 + onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos_rwell^2
-    let n_servo_sink = onoise_total_n.xdut.xrst.xmsk.nsg13_hv_nmos_idid^2 + onoise_total_n.xdut.xrst.xmsk.nsg13_hv_nmos_flicker^2 + onoise_total_n.xdut.xrst.xmsk.nsg13_hv_nmos_igig^2 + onoise_total_n.xdut.xrst.xmsk.nsg13_hv_nmos_rgate^2 + onoise_total_n.xdut.xrst.xmsk.nsg13_hv_nmos_rbulk^2 + onoise_total_n.xdut.xrst.xmsk.nsg13_hv_nmos_rwell^2
-    let n_cancel = onoise_total_n.xdut.xsh.xmz.nsg13_hv_pmos_idid^2 + onoise_total_n.xdut.xsh.xmz.nsg13_hv_pmos_flicker^2 + onoise_total_n.xdut.xsh.xmz.nsg13_hv_pmos_igig^2 + onoise_total_n.xdut.xsh.xmz.nsg13_hv_pmos_rgate^2 + onoise_total_n.xdut.xsh.xmz.nsg13_hv_pmos_rbulk^2 + onoise_total_n.xdut.xsh.xmz.nsg13_hv_pmos_rwell^2
-    let n_bias_core = onoise_total_n.xdut.xbias.xmp1.nsg13_hv_pmos_idid^2 + onoise_total_n.xdut.xbias.xmp1.nsg13_hv_pmos_flicker^2 + onoise_total_n.xdut.xbias.xmp1.nsg13_hv_pmos_igig^2 + onoise_total_n.xdut.xbias.xmp1.nsg13_hv_pmos_rgate^2 + onoise_total_n.xdut.xbias.xmp1.nsg13_hv_pmos_rbulk^2 + onoise_total_n.xdut.xbias.xmp1.nsg13_hv_pmos_rwell^2 + onoise_total_n.xdut.xbias.xmp2.nsg13_hv_pmos_idid^2 + onoise_total_n.xdut.xbias.xmp2.nsg13_hv_pmos_flicker^2 + onoise_total_n.xdut.xbias.xmp2.nsg13_hv_pmos_igig^2 + onoise_total_n.xdut.xbias.xmp2.nsg13_hv_pmos_rgate^2 + onoise_total_n.xdut.xbias.xmp2.nsg13_hv_pmos_rbulk^2 + onoise_total_n.xdut.xbias.xmp2.nsg13_hv_pmos_rwell^2 + onoise_total_n.xdut.xbias.xmn1.nsg13_hv_nmos_idid^2 + onoise_total_n.xdut.xbias.xmn1.nsg13_hv_nmos_flicker^2 + onoise_total_n.xdut.xbias.xmn1.nsg13_hv_nmos_igig^2 + onoise_total_n.xdut.xbias.xmn1.nsg13_hv_nmos_rgate^2 + onoise_total_n.xdut.xbias.xmn1.nsg13_hv_nmos_rbulk^2 + onoise_total_n.xdut.xbias.xmn1.nsg13_hv_nmos_rwell^2 + onoise_total_n.xdut.xbias.xmn2.nsg13_hv_nmos_idid^2 + onoise_total_n.xdut.xbias.xmn2.nsg13_hv_nmos_flicker^2 + onoise_total_n.xdut.xbias.xmn2.nsg13_hv_nmos_igig^2 + onoise_total_n.xdut.xbias.xmn2.nsg13_hv_nmos_rgate^2 + onoise_total_n.xdut.xbias.xmn2.nsg13_hv_nmos_rbulk^2 + onoise_total_n.xdut.xbias.xmn2.nsg13_hv_nmos_rwell^2
+    let n_input_pair = "onoise_total_n.xdut.xpre.xm1.nsg13_hv_pmos "^2 + "onoise_total_n.xdut.xpre.xm2.nsg13_hv_pmos "^2
+    let n_fold_sinks = "onoise_total_n.xdut.xpre.xmn1.nsg13_hv_nmos "^2 + "onoise_total_n.xdut.xpre.xmn2.nsg13_hv_nmos "^2
+    let n_reset_b = "onoise_total_n.xdut.xrst.xmfb.nsg13_hv_pmos "^2
+    let n_reset_off = "onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos "^2
+    let n_servo_sink = "onoise_total_n.xdut.xrst.xmsk.nsg13_hv_nmos "^2
+    let n_servo_shift = "onoise_total_n.xdut.xrst.xmsl.nsg13_hv_nmos "^2
+    let n_cancel = "onoise_total_n.xdut.xsh.xmz.nsg13_hv_pmos "^2
+    let n_r1 = "onoise_total_n.xdut.xsh.xr1.nr1_body thermal noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_body 1/f noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 2 resistance thermal noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 1 parasitic shot noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 2 parasitic shot noise"^2
+    let n_vref_filter = "onoise_total_n.xdut.xpre.xmfr.nsg13_hv_nmos "^2
+    let n_bias_core = "onoise_total_n.xdut.xbias.xmp1.nsg13_hv_pmos "^2 + "onoise_total_n.xdut.xbias.xmp2.nsg13_hv_pmos "^2
+    let n_bias_core = n_bias_core + "onoise_total_n.xdut.xbias.xmn1.nsg13_hv_nmos "^2 + "onoise_total_n.xdut.xbias.xmn2.nsg13_hv_nmos "^2
     let n_vref_pin = onoise_total_rref^2
   end
-  * transient with 7 ns steps, tried at abstol 1e-12 and then at 1e-14,
-  * whose own operating point is the one checked above, then with longer
-  * steps. With 20 ns steps about 1 % of the transients stopped with
-  * 'timestep too small' on VREF after an event or a comparator edge.
-  let t_good = 0
-  foreach t_try 1 2 3
-    if t_good eq 0
-      if $t_try eq 1
-        option abstol=1e-12
-      else
-        option abstol=1e-14
-      end
-      if $t_try eq 3
-        tran 10n 20u
-      else
-        tran 10n 20u 0 7n
-      end
-      let t_end = -1
-      let t_end = time[length(time) - 1]
-      let t_start_off = 1
-      let t_start_off = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
-      let t_good = (t_end ge 20e-6 * 0.999) and (t_start_off le 0.015)
-      if t_good eq 0
-        echo "noise: transient try $t_try stopped early or started unsettled"
-      end
-    end
+
+  * ---------------------------------------------------------------- gain
+  tran 10n 20u 0 10n
+  let t_end = time[length(time) - 1]
+  if t_end lt 20e-6 * 0.999
+    echo "noise: transient stopped at $&t_end s"
+    quit 1
   end
-  if t_good eq 0
-    echo "noise: transient stopped early or started unsettled in every try"
+  let start_off = abs(v(in)[0] - op_in) + abs(v(xdut.pre)[0] - op_pre) + abs(v(xdut.vg)[0] - op_vg)
+  let start_off = start_off + abs(v(xdut.xrst.sint)[0] - op_sint) + abs(v(xdut.xpre.vrf)[0] - op_vrf)
+  if start_off gt 1e-3
+    echo "noise: transient starts $&start_off V away from the checked operating point"
     quit 1
   end
   let base = -1
   let top = -1
   meas tran base find v(out) at=9.5u
   meas tran top max v(out) from=10u to=18u
-  if (base lt 0) or (top lt 0)
-    echo "noise: gain measure failed"
+  if (base lt 0) or (top lt 0) or (top le base)
+    echo "noise: no pulse for the gain"
     quit 1
   end
   let volts_per_electron = (top - base) / (10 * 6241.5)
   if $range gt 0
     let enc_e = noise_rms / volts_per_electron
     let vpe_b = volts_per_electron
-    let n_total_b = noise_rms
+    let n_total_b = noise_rms^2
   else
     let enc_a_e = noise_rms / volts_per_electron
   end
 end
-if (enc_e lt 0) or (enc_a_e lt 0)
+if (enc_e lt 0) or (enc_a_e lt 0) or (n_total_b lt 0)
   echo "noise: a range gave no result"
   quit 1
 end
+if (n_detector lt 0) or (n_input_pair lt 0) or (n_fold_sinks lt 0) or (n_reset_b lt 0) or (n_reset_off lt 0) or (n_servo_sink lt 0)
+  echo "noise: a range B contribution is missing"
+  quit 1
+end
+if (n_servo_shift lt 0) or (n_cancel lt 0) or (n_r1 lt 0) or (n_vref_filter lt 0) or (n_bias_core lt 0) or (n_vref_pin lt 0)
+  echo "noise: a range B contribution is missing"
+  quit 1
+end
 print enc_e enc_a_e
-* range B contributions in electrons rms from the per-generator totals of
-* .noise (they add in squares); other_e holds the rest, the rhigh resistors
-* among it, whose totals ngspice does not give by name
-if (n_detector lt 0) or (n_input_pair lt 0) or (n_fold_sinks lt 0) or (n_reset_b lt 0) or (n_reset_off lt 0)
-  echo "noise: a range B contribution is missing"
-  quit 1
-end
-if (n_servo_sink lt 0) or (n_cancel lt 0) or (n_bias_core lt 0) or (n_vref_pin lt 0)
-  echo "noise: a range B contribution is missing"
-  quit 1
-end
-let listed = 0
+
+* ---------------------------------------------------------------- range B contributions
+* other_e is what the listed devices leave of the total
 let enc_detector_e = sqrt(n_detector) / vpe_b
-let listed = listed + n_detector
 let enc_input_pair_e = sqrt(n_input_pair) / vpe_b
-let listed = listed + n_input_pair
 let enc_fold_sinks_e = sqrt(n_fold_sinks) / vpe_b
-let listed = listed + n_fold_sinks
 let enc_reset_b_e = sqrt(n_reset_b) / vpe_b
-let listed = listed + n_reset_b
 let enc_reset_off_e = sqrt(n_reset_off) / vpe_b
-let listed = listed + n_reset_off
 let enc_servo_sink_e = sqrt(n_servo_sink) / vpe_b
-let listed = listed + n_servo_sink
+let enc_servo_shift_e = sqrt(n_servo_shift) / vpe_b
 let enc_cancel_e = sqrt(n_cancel) / vpe_b
-let listed = listed + n_cancel
+let enc_r1_e = sqrt(n_r1) / vpe_b
+let enc_vref_filter_e = sqrt(n_vref_filter) / vpe_b
 let enc_bias_core_e = sqrt(n_bias_core) / vpe_b
-let listed = listed + n_bias_core
 let enc_vref_pin_e = sqrt(n_vref_pin) / vpe_b
-let listed = listed + n_vref_pin
-let enc_other_e = sqrt(abs(n_total_b^2 - listed)) / vpe_b
+let listed = n_detector + n_input_pair + n_fold_sinks + n_reset_b + n_reset_off + n_servo_sink
+let listed = listed + n_servo_shift + n_cancel + n_r1 + n_vref_filter + n_bias_core + n_vref_pin
+let enc_other_e = sqrt(abs(n_total_b - listed)) / vpe_b
 print enc_detector_e enc_input_pair_e enc_fold_sinks_e enc_reset_b_e enc_reset_off_e
-print enc_servo_sink_e enc_cancel_e enc_bias_core_e enc_vref_pin_e enc_other_e
+print enc_servo_sink_e enc_servo_shift_e enc_cancel_e enc_r1_e enc_vref_filter_e
+print enc_bias_core_e enc_vref_pin_e enc_other_e
 .endc
 .end

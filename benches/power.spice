@@ -9,6 +9,8 @@ idle supply power
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
+Vset  set_s  0 0
+Rset  set_s  settle 1k
 Vlo   lo_s   0 1.054
 Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
@@ -16,7 +18,6 @@ Rhi   hi_s   vth_hi 1k
 
 * ---- channel and loads
 Xdet  in detector
-Vset  settle 0 0
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
 Cout  out     0 2p
 Clo   disc_lo 0 50f
@@ -24,65 +25,48 @@ Chi   disc_hi 0 50f
 Vrb   range_b 0 0
 
 .control
-* loop state in the constant plot, so it outlasts each analysis
-let op_off = 1
-let t_good = 0
+save in out vref vdd vdd#branch disc_lo disc_hi xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
+
+* guards in the constant plot
+let op_in = 0
+let op_pre = 0
+let op_vg = 0
+let op_sint = 0
+let op_vrf = 0
 let t_end = -1
-let t_start_off = 1
-* operating point, again with a larger gmin while ngspice's transient
-* fallback leaves the reset gate line off its replica
-foreach op_gmin 1e-15 1e-13 3e-13 1e-12 3e-12
-  if op_off gt 0.015
-    reset
-    option gmin=$op_gmin abstol=1e-14
-    op
-    let op_off = abs(v(xdut.vg) - v(xdut.xrst.vgref))
-  end
-end
-let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
-if bad
-  echo "no valid operating point (IN or PRE away from VREF)"
+
+* ---------------------------------------------------------------- operating point
+op
+let off_in = abs(v(in) - v(vref))
+let off_pre = abs(v(xdut.pre) - v(in))
+let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
+let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
+if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+  echo "power: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
   quit 1
 end
-* ngspice's transient fallback for the operating point can leave the reset
-* gate line and the servo unsettled, which gave wrong figures
-if abs(v(xdut.vg) - v(xdut.xrst.vgref)) gt 0.015
-  echo "power: operating point unsettled (reset gate line off its replica)"
+let op_in = v(in)
+let op_pre = v(xdut.pre)
+let op_vg = v(xdut.vg)
+let op_sint = v(xdut.xrst.sint)
+let op_vrf = v(xdut.xpre.vrf)
+
+* ---------------------------------------------------------------- idle transient
+tran 50n 20u 0 50n
+let t_end = time[length(time) - 1]
+if t_end lt 20e-6 * 0.999
+  echo "power: transient stopped at $&t_end s"
+  quit 1
+end
+let start_off = abs(v(in)[0] - op_in) + abs(v(xdut.pre)[0] - op_pre) + abs(v(xdut.vg)[0] - op_vg)
+let start_off = start_off + abs(v(xdut.xrst.sint)[0] - op_sint) + abs(v(xdut.xpre.vrf)[0] - op_vrf)
+if start_off gt 1e-3
+  echo "power: transient starts $&start_off V away from the checked operating point"
   quit 1
 end
 
-* transient with 7 ns steps, tried at abstol 1e-12 and then at 1e-14,
-* whose own operating point is the one checked above, then with longer
-* steps. With 20 ns steps about 1 % of the transients stopped with
-* 'timestep too small' on VREF after an event or a comparator edge.
-let t_good = 0
-foreach t_try 1 2 3
-  if t_good eq 0
-    if $t_try eq 1
-      option abstol=1e-12
-    else
-      option abstol=1e-14
-    end
-    if $t_try eq 3
-      tran 50n 20u
-    else
-      tran 50n 20u 0 7n
-    end
-    let t_end = -1
-    let t_end = time[length(time) - 1]
-    let t_start_off = 1
-    let t_start_off = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
-    let t_good = (t_end ge 20e-6 * 0.999) and (t_start_off le 0.015)
-    if t_good eq 0
-      echo "power: transient try $t_try stopped early or started unsettled"
-    end
-  end
-end
-if t_good eq 0
-  echo "power: transient stopped early or started unsettled in every try"
-  quit 1
-end
-let supply = -1
+* a failed measure leaves the guard, which gives a negative power
+let supply = 1
 meas tran supply avg i(vdd) from=10u to=20u
 let power_mw = -1000 * supply * v(vdd)[0]
 if power_mw le 0

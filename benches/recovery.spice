@@ -9,6 +9,8 @@ recovery after full-scale pulses in both ranges
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
+Vset  set_s  0 0
+Rset  set_s  settle 1k
 Vlo   lo_s   0 1.054
 Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
@@ -16,7 +18,6 @@ Rhi   hi_s   vth_hi 1k
 
 * ---- channel and loads
 Xdet  in detector
-Vset  settle 0 0
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
 Cout  out     0 2p
 Clo   disc_lo 0 50f
@@ -30,11 +31,15 @@ Rrb   rb_s   range_b 1k
 Iq 0 in pwl(0 0 5u 0 5.005u {q_full*50e-9} 5.020u {q_full*50e-9} 5.025u 0)
 
 .control
-* loop state in the constant plot, so it outlasts each analysis
-let op_off = 1
-let t_good = 0
+save in out vref vdd disc_lo disc_hi xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
+
+* guards in the constant plot
+let op_in = 0
+let op_pre = 0
+let op_vg = 0
+let op_sint = 0
+let op_vrf = 0
 let t_end = -1
-let t_start_off = 1
 * results live in the constant plot, so they outlast each analysis
 let residual_a_pct = -1
 let residual_b_pct = -1
@@ -46,70 +51,56 @@ foreach range 0 1
     alterparam q_full = 400
   end
   reset
-  * operating point, again with a larger gmin while ngspice's transient
-  * fallback leaves the reset gate line off its replica
-  let op_off = 1
-  foreach op_gmin 1e-15 1e-13 3e-13 1e-12 3e-12
-    if op_off gt 0.015
-      reset
-      option gmin=$op_gmin abstol=1e-14
-      op
-      let op_off = abs(v(xdut.vg) - v(xdut.xrst.vgref))
-    end
-  end
-  let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
-  if bad
-    echo "no valid operating point (IN or PRE away from VREF)"
+  * ---------------------------------------------------------------- operating point
+  op
+  let off_in = abs(v(in) - v(vref))
+  let off_pre = abs(v(xdut.pre) - v(in))
+  let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
+  let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
+  if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+    echo "recovery: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
     quit 1
   end
-  * ngspice's transient fallback for the operating point can leave the reset
-  * gate line and the servo unsettled, which gave wrong figures
-  if abs(v(xdut.vg) - v(xdut.xrst.vgref)) gt 0.015
-    echo "recovery: operating point unsettled (reset gate line off its replica)"
+  let op_in = v(in)
+  let op_pre = v(xdut.pre)
+  let op_vg = v(xdut.vg)
+  let op_sint = v(xdut.xrst.sint)
+  let op_vrf = v(xdut.xpre.vrf)
+
+  * ---------------------------------------------------------------- transient
+  tran 20n 305u 0 50n
+  let t_end = time[length(time) - 1]
+  if t_end lt 305e-6 * 0.999
+    echo "recovery: transient stopped at $&t_end s"
     quit 1
   end
-  * transient with 7 ns steps, tried at abstol 1e-12 and then at 1e-14,
-  * whose own operating point is the one checked above, then with longer
-  * steps. With 20 ns steps about 1 % of the transients stopped with
-  * 'timestep too small' on VREF after an event or a comparator edge.
-  let t_good = 0
-  foreach t_try 1 2 3
-    if t_good eq 0
-      if $t_try eq 1
-        option abstol=1e-12
-      else
-        option abstol=1e-14
-      end
-      if $t_try eq 3
-        tran 50n 305u 0 20n
-      else
-        tran 50n 305u 0 7n
-      end
-      let t_end = -1
-      let t_end = time[length(time) - 1]
-      let t_start_off = 1
-      let t_start_off = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
-      let t_good = (t_end ge 305e-6 * 0.999) and (t_start_off le 0.015)
-      if t_good eq 0
-        echo "recovery: transient try $t_try stopped early or started unsettled"
-      end
-    end
-  end
-  if t_good eq 0
-    echo "recovery: transient stopped early or started unsettled in every try"
+  let start_off = abs(v(in)[0] - op_in) + abs(v(xdut.pre)[0] - op_pre) + abs(v(xdut.vg)[0] - op_vg)
+  let start_off = start_off + abs(v(xdut.xrst.sint)[0] - op_sint) + abs(v(xdut.xpre.vrf)[0] - op_vrf)
+  if start_off gt 1e-3
+    echo "recovery: transient starts $&start_off V away from the checked operating point"
     quit 1
   end
   let base = -1
   let top = -1
   let high = -1
   let low = -1
+  let opening = -1
   meas tran base find v(out) at=4.5u
   meas tran top max v(out) from=5u to=13u
   meas tran high max v(out) from=15u to=305u
   meas tran low min v(out) from=15u to=305u
-  if (base lt 0) or (top lt 0) or (high lt 0) or (low lt 0)
+  meas tran opening find v(out) at=15u
+  if (base lt 0) or (top lt 0) or (high lt 0) or (low lt 0) or (opening lt 0)
     echo "recovery: measure failed"
     quit 1
+  end
+  * the window's extremes are taken at time steps, so its opening value,
+  * where the tail is steepest, is read on its own
+  if opening gt high
+    let high = opening
+  end
+  if opening lt low
+    let low = opening
   end
   let amplitude = top - base
   let deviation = high - base

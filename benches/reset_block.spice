@@ -13,7 +13,8 @@ Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
 Vrb   range_b 0 {range_select * vdd}
 Xbias ib_pre ib_rst ib_flt ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
-Vset  settle 0 0
+Vset  set_s  0 0
+Rset  set_s  settle 1k
 Xpre  in pre prea vref settle range_b ib_pre ib_flt vdd 0 preamp
 Xrst  in pre prea vref settle range_b ib_rst vg vdd 0 reset
 Cdet  in  0 10p
@@ -27,7 +28,15 @@ Rchi  ib_cmp_hi 0 100k
 Iq 0 in pwl(0 0 10u 0 10.005u {q_unit*(1+9*(1-range_select))} 10.020u {q_unit*(1+9*(1-range_select))} 10.025u 0)
 
 .control
-* results live in the constant plot, so they outlast each analysis
+save in pre vref vg xrst.vgref xrst.sint xpre.vrf
+
+* guards in the constant plot
+let op_in = 0
+let op_pre = 0
+let op_vg = 0
+let op_sint = 0
+let op_vrf = 0
+let t_end = -1
 let tau_a_0na_us = -1
 let tau_a_1na_us = -1
 let tau_b_0na_us = -1
@@ -37,35 +46,34 @@ foreach range 0 1
     alterparam range_select = $range
     alterparam leakage = $leak
     reset
-    option abstol=1e-14
+
+    * ---------------------------------------------------------------- operating point
     op
-    let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(pre) - v(vref)) gt 0.05)
-    if bad
-      echo "reset_block: no valid operating point"
+    let off_in = abs(v(in) - v(vref))
+    let off_pre = abs(v(pre) - v(in))
+    let off_vg = abs(v(vg) - v(xrst.vgref))
+    let off_vrf = abs(v(xpre.vrf) - v(vref))
+    if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+      echo "reset_block: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
       quit 1
     end
-    * steps of at most 20 ns: with 50 ns, large events at the fast corner and
-    * some mismatch samples ended in 'timestep too small' on VREF
-    * abstol 1e-12 in the transient: at the operating point's 1e-14, steps
-    * collapsed on VREF after comparator edges in some threshold samples;
-    * a sample's passes agreed within 2 ppm of charge at 1e-12
-    option abstol=1e-12
-    tran 50n 80u 0 20n
-    * the end time reached, -1 when the analysis made no points
-    let t_end = -1
+    let op_in = v(in)
+    let op_pre = v(pre)
+    let op_vg = v(vg)
+    let op_sint = v(xrst.sint)
+    let op_vrf = v(xpre.vrf)
+
+    * ---------------------------------------------------------------- decay
+    tran 20n 80u 0 50n
     let t_end = time[length(time) - 1]
     if t_end lt 80e-6 * 0.999
-      * a stop has come from a step collapse on VREF after an event or a
-      * comparator edge, which 7 ns steps ran through in the runs tried, or
-      * from the operating point that the transient solves at the looser abstol
-      option abstol=1e-14
-      echo "reset_block: transient stopped early, rerun with 7 ns steps"
-      tran 50n 80u 0 7n
-      let t_end = -1
-      let t_end = time[length(time) - 1]
+      echo "reset_block: transient stopped at $&t_end s"
+      quit 1
     end
-    if t_end lt 80e-6 * 0.999
-      echo "reset_block: transient stopped early"
+    let start_off = abs(v(in)[0] - op_in) + abs(v(pre)[0] - op_pre) + abs(v(vg)[0] - op_vg)
+    let start_off = start_off + abs(v(xrst.sint)[0] - op_sint) + abs(v(xpre.vrf)[0] - op_vrf)
+    if start_off gt 1e-3
+      echo "reset_block: transient starts $&start_off V away from the checked operating point"
       quit 1
     end
     let base = -1

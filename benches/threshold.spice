@@ -19,6 +19,8 @@ discriminator threshold error over mismatch
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
+Vset  set_s  0 0
+Rset  set_s  settle 1k
 Vlo   lo_s   0 1.054
 Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
@@ -26,22 +28,26 @@ Rhi   hi_s   vth_hi 1k
 
 * ---- channel and loads
 Xdet  in detector
-Vset  settle 0 0
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
 Cout  out     0 2p
 Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f
-Vrb   range_b 0 0
+Vrb   rb_s   0 0
+Rrb   rb_s   range_b 1k
 
 Iq 0 in pwl(0 0 2u 0 2.005u {q_lo*50e-9} 2.020u {q_lo*50e-9} 2.025u 0
 + 14u 0 14.005u {q_hi*50e-9} 14.020u {q_hi*50e-9} 14.025u 0)
 
 .control
-* loop state in the constant plot, so it outlasts each analysis
-let op_off = 1
-let t_good = 0
+save in out vref vdd disc_lo disc_hi xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
+
+* guards in the constant plot
+let op_in = 0
+let op_pre = 0
+let op_vg = 0
+let op_sint = 0
+let op_vrf = 0
 let t_end = -1
-let t_start_off = 1
 * search state lives in the constant plot, so it outlasts each analysis
 let now_q_lo = 44
 let old_q_lo = 0
@@ -67,58 +73,35 @@ let pass = 0
 * largest step before a bracket is found, doubled after each pass
 let step_cap = 3
 
+* ---------------------------------------------------------------- operating point
+* The charges start after 2 us, so every pass starts from this point.
+op
+let off_in = abs(v(in) - v(vref))
+let off_pre = abs(v(xdut.pre) - v(in))
+let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
+let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
+if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+  echo "threshold: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
+  quit 1
+end
+let op_in = v(in)
+let op_pre = v(xdut.pre)
+let op_vg = v(xdut.vg)
+let op_sint = v(xdut.xrst.sint)
+let op_vrf = v(xdut.xpre.vrf)
+
 while pass lt 7
-  * operating point, again with a larger gmin while ngspice's transient
-  * fallback leaves the reset gate line off its replica
-  let op_off = 1
-  foreach op_gmin 1e-15 1e-13 3e-13 1e-12 3e-12
-    if op_off gt 0.015
-      reset
-      option gmin=$op_gmin abstol=1e-14
-      op
-      let op_off = abs(v(xdut.vg) - v(xdut.xrst.vgref))
-    end
-  end
-  let bad = (abs(v(in) - v(vref)) gt 0.05) or (abs(v(xdut.pre) - v(vref)) gt 0.05)
-  if bad
-    echo "threshold: no valid operating point (IN or PRE away from VREF)"
+  * ---------------------------------------------------------------- transient
+  tran 20n 26u 0 20n
+  let t_end = time[length(time) - 1]
+  if t_end lt 26e-6 * 0.999
+    echo "threshold: transient stopped at $&t_end s"
     quit 1
   end
-  * ngspice's transient fallback for the operating point can leave the reset
-  * gate line and the servo unsettled, which gave wrong figures
-  if abs(v(xdut.vg) - v(xdut.xrst.vgref)) gt 0.015
-    echo "threshold: operating point unsettled (reset gate line off its replica)"
-    quit 1
-  end
-  * transient with 7 ns steps, tried at abstol 1e-12 and then at 1e-14,
-  * whose own operating point is the one checked above, then with longer
-  * steps. With 20 ns steps about 1 % of the transients stopped with
-  * 'timestep too small' on VREF after an event or a comparator edge.
-  let t_good = 0
-  foreach t_try 1 2 3
-    if t_good eq 0
-      if $t_try eq 1
-        option abstol=1e-12
-      else
-        option abstol=1e-14
-      end
-      if $t_try eq 3
-        tran 50n 26u 0 20n
-      else
-        tran 50n 26u 0 7n
-      end
-      let t_end = -1
-      let t_end = time[length(time) - 1]
-      let t_start_off = 1
-      let t_start_off = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
-      let t_good = (t_end ge 26e-6 * 0.999) and (t_start_off le 0.015)
-      if t_good eq 0
-        echo "threshold: transient try $t_try stopped early or started unsettled"
-      end
-    end
-  end
-  if t_good eq 0
-    echo "threshold: transient stopped early or started unsettled in every try"
+  let start_off = abs(v(in)[0] - op_in) + abs(v(xdut.pre)[0] - op_pre) + abs(v(xdut.vg)[0] - op_vg)
+  let start_off = start_off + abs(v(xdut.xrst.sint)[0] - op_sint) + abs(v(xdut.xpre.vrf)[0] - op_vrf)
+  if start_off gt 1e-3
+    echo "threshold: transient starts $&start_off V away from the checked operating point"
     quit 1
   end
   let base = -1
@@ -222,6 +205,7 @@ while pass lt 7
 end
 
 * the firing charge lies between the last bracket ends
+setplot const
 if (below_q_lo lt 0) or (above_q_lo lt 0) or (below_q_hi lt 0) or (above_q_hi lt 0)
   echo "threshold: no bracket found in seven runs"
   quit 1

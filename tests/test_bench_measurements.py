@@ -7,6 +7,8 @@
 # the bench prints with the answer worked out here. Only the transfer, recovery,
 # ratio, power, channel, preamp_loop and startup benches are covered so
 # far.
+import cmath
+import math
 import os
 import re
 import shutil
@@ -48,29 +50,36 @@ def recovery_wave(peak_mv, bumps):
     return pwl(points)
 
 
-def run_bench(tmp_path, bench, wave_a, wave_b, supply_ma=0.0, disc_lo=None, disc_hi=None,
-              standin="standin_docafe.spice", params=None, kit=False):
-    """Runs benches/BENCH.spice on the stand-in; returns (exit code, figures)."""
+def run_bench(tmp_path, bench, wave_a="0", wave_b="0", supply_ma=0.0, disc_lo=None, disc_hi=None,
+              disc_lo_b=None, disc_hi_b=None, standin="standin_docafe.spice", params=None,
+              kit=False, temp=None):
+    """Runs benches/BENCH.spice on a stand-in; returns (exit code, figures, output).
+
+    The stand-in takes the place of circuits/docafe.spice, or defines the
+    cells of a block bench that includes nothing. With kit, the kit's typical
+    models are loaded for the stand-in's or the bench's own kit devices."""
     assert shutil.which("ngspice"), "ngspice is missing"
     text = open(os.path.join(ROOT, "benches", bench + ".spice")).read()
     lines = text.splitlines()
     deck = [lines[0], ".param vdd=3.3"]
     deck += [f".param {key}={value}" for key, value in (params or {}).items()]
+    if temp is not None:
+        deck.append(f".temp {temp}")
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
     if kit:
-        # the bench's own loads are kit devices
-        models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
         deck.append(".lib " + os.path.join(models, "models", "cornerMOShv.lib") + " mos_tt")
+        deck.append(".lib " + os.path.join(models, "models", "cornerRES.lib") + " res_typ")
+        deck.append(".lib " + os.path.join(models, "models", "cornerCAP.lib") + " cap_typ")
+    waves = ["Vwa wave_a 0 " + wave_a, "Vwb wave_b 0 " + wave_b, f"Vsup supply_ma 0 {supply_ma}",
+             "Vwl wave_lo 0 " + (disc_lo or "0"), "Vwh wave_hi 0 " + (disc_hi or "0"),
+             "Vwlb wave_lo_b 0 " + (disc_lo_b or disc_lo or "0"),
+             "Vwhb wave_hi_b 0 " + (disc_hi_b or disc_hi or "0")]
+    if ".include circuits/docafe.spice" not in lines:
         deck.append(".include " + os.path.join(CASES, standin))
-    else:
-        assert ".include circuits/docafe.spice" in lines, "bench no longer includes the channel"
     for line in lines[1:]:
         if line == ".include circuits/docafe.spice":
             deck.append(".include " + os.path.join(CASES, standin))
-            deck.append("Vwa wave_a 0 " + wave_a)
-            deck.append("Vwb wave_b 0 " + wave_b)
-            deck.append(f"Vsup supply_ma 0 {supply_ma}")
-            deck.append("Vwl wave_lo 0 " + (disc_lo or "0"))
-            deck.append("Vwh wave_hi 0 " + (disc_hi or "0"))
+            deck += waves
         elif line.startswith(".include benches/"):
             deck.append(".include " + os.path.join(ROOT, line.split()[1]))
         else:
@@ -82,7 +91,7 @@ def run_bench(tmp_path, bench, wave_a, wave_b, supply_ma=0.0, disc_lo=None, disc
     (tmp_path / ".spiceinit").write_text(init)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True, timeout=600)
     figures = {}
     for line in done.stdout.splitlines():
         match = re.match(r"^([a-z_][a-z0-9_]*)\s+=\s+(\S+)\s*$", line)
@@ -187,27 +196,31 @@ def disc_wave(pulse_starts_us):
 
 @pytest.mark.parametrize("name", ["channel_correct", "channel_missing_hi",
                                   "channel_extra_in_blanking", "channel_extra_outside",
-                                  "channel_double_lo"])
+                                  "channel_double_lo", "channel_extra_after_blanking"])
 def test_channel_decision_errors(tmp_path, name):
     case = CASE[name]
     flat = pwl([(0, BASE_V)])
-    code, got = run_bench(tmp_path, "channel", flat, flat,
+    range_b = pwl([(0, BASE_V + case["baseline_b_mv"] / 1000)])
+    code, got = run_bench(tmp_path, "channel", flat, range_b,
                           disc_lo=disc_wave(case["lo_us"]), disc_hi=disc_wave(case["hi_us"]))
     assert code == 0
     assert got["errors"] == case["errors"]
+    assert got["baseline_b_mv"] == pytest.approx(case["baseline_b_mv"], abs=0.01)
 
 
-def loop_params(case):
+def loop_params(case, servo=None):
+    servo = servo or CASE["servo_plain"]
     return {"standin_a0": 10 ** (case["open_loop_db"] / 20), "standin_p1": case["p1_hz"],
-            "standin_p2a": case["p2a_hz"], "standin_p2b": case["p2b_hz"]}
+            "standin_p2a": case["p2a_hz"], "standin_p2b": case["p2b_hz"],
+            "standin_rf": servo["rf"], "standin_gs": servo["gs"], "standin_cs": servo["cs"],
+            "standin_pole_hz": servo["pole_hz"]}
 
 
 @pytest.mark.parametrize("name", ["loop_range_a_worse", "loop_range_b_worse"])
 def test_preamp_loop_worst_margin(tmp_path, name):
     case = CASE[name]
-    flat = pwl([(0, BASE_V)])
-    code, got = run_bench(tmp_path, "preamp_loop", flat, flat,
-                          standin="standin_docafe_loop.spice", params=loop_params(case))
+    code, got = run_bench(tmp_path, "preamp_loop", standin="standin_docafe_loop.spice",
+                          params=loop_params(case), kit=True)
     assert code == 0
     assert got["open_loop_db"] == pytest.approx(case["open_loop_db"], abs=0.05)
     assert got["pm_deg"] == pytest.approx(case["pm_deg"], abs=0.5)
@@ -215,27 +228,237 @@ def test_preamp_loop_worst_margin(tmp_path, name):
 
 def test_preamp_loop_without_gain_fails(tmp_path):
     case = CASE["loop_no_gain"]
-    flat = pwl([(0, BASE_V)])
-    code, got = run_bench(tmp_path, "preamp_loop", flat, flat,
-                          standin="standin_docafe_loop.spice", params=loop_params(case))
+    code, got = run_bench(tmp_path, "preamp_loop", standin="standin_docafe_loop.spice",
+                          params=loop_params(case), kit=True)
     assert code != 0 and "pm_deg" not in got
 
 
-@pytest.mark.parametrize("name", ["startup_slow_ramp_worse", "startup_fast_ramp_worse"])
+def sink_gm_eff(tmp_path, current=1e-9):
+    """Transconductance of the kit's sink over its level shift at CURRENT,
+    from a DC sweep of its gate with the drain at VREF."""
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+    work = tmp_path / "sink"
+    work.mkdir()
+    (work / "sink.sp").write_text("\n".join([
+        "sink transconductance",
+        ".lib " + os.path.join(models, "models", "cornerMOShv.lib") + " mos_tt",
+        "Vd d 0 0.9",
+        "Vg g 0 0.9",
+        "XMSK d g s 0 sg13_hv_nmos w=0.5u l=20u",
+        "XMSL s s 0 0 sg13_hv_nmos w=0.5u l=20u",
+        ".control",
+        "dc vg 0.5 1.4 0.5m",
+        "wrdata sink.txt -i(vd)",
+        ".endc",
+        ".end", ""]))
+    (work / ".spiceinit").write_text(open(os.path.join(models, ".spiceinit")).read())
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    subprocess.run(["ngspice", "-b", "sink.sp"], cwd=work, env=env, capture_output=True, timeout=300)
+    rows = [line.split() for line in (work / "sink.txt").read_text().splitlines() if line.strip()]
+    gate = [float(row[0]) for row in rows]
+    drain = [float(row[1]) for row in rows]
+    k = next(i for i, value in enumerate(drain) if value >= current)
+    return (drain[k + 1] - drain[k - 1]) / (gate[k + 1] - gate[k - 1])
+
+
+def servo_expected(servo, gm_eff):
+    """Crossover and margin of Rf Gs gm_eff Rb / ((1 + s Rb Cs)(1 + s / wp))."""
+    def loop(f):
+        s = 2j * math.pi * f
+        return (servo["rf"] * servo["gs"] * gm_eff * 1e13
+                / ((1 + s * 1e13 * servo["cs"]) * (1 + s / (2 * math.pi * servo["pole_hz"]))))
+    low, high = 1e-3, 1e6
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 + math.degrees(cmath.phase(loop(low)))
+
+
+@pytest.mark.parametrize("name", ["servo_plain", "servo_worst"])
+def test_preamp_loop_servo(tmp_path, name):
+    servo = CASE[name]
+    main = CASE["loop_range_a_worse"]
+    code, got = run_bench(tmp_path, "preamp_loop", standin="standin_docafe_loop.spice",
+                          params=loop_params(main, servo), kit=True)
+    crossover, margin = servo_expected(servo, sink_gm_eff(tmp_path))
+    assert code == 0
+    assert got["servo_crossover_hz"] == pytest.approx(crossover, rel=0.03)
+    assert got["servo_pm_deg"] == pytest.approx(margin, abs=1.5)
+    assert got["pm_deg"] == pytest.approx(min(margin, main["pm_deg"]), abs=1.5)
+
+
+def test_preamp_loop_without_servo_fails(tmp_path):
+    code, got = run_bench(tmp_path, "preamp_loop", standin="standin_docafe_loop.spice",
+                          params=loop_params(CASE["loop_range_a_worse"], CASE["servo_missing"]),
+                          kit=True)
+    assert code != 0 and "pm_deg" not in got and "servo_crossover_hz" not in got
+
+
+def startup_params(case):
+    return {"standin_tau_fast": case["tau_fast_s"], "standin_tau_slow": case["tau_slow_s"],
+            "standin_ptat_scale": case["ptat_scale"]}
+
+
+@pytest.mark.parametrize("name", ["startup_slow_ramp_worse", "startup_fast_ramp_worse",
+                                  "startup_ptat_worse"])
 def test_startup_worst_settling(tmp_path, name):
     case = CASE[name]
-    params = {"standin_tau_fast": case["tau_fast_s"], "standin_tau_slow": case["tau_slow_s"]}
-    code, got = run_bench(tmp_path, "startup", "0", "0", standin="standin_bias.spice",
-                          params=params, kit=True)
+    code, got = run_bench(tmp_path, "startup", standin="standin_bias.spice",
+                          params=startup_params(case), kit=True)
     assert code == 0
     # the bench reports the last time point outside 2 %, so its figure is
     # short of the true settling by up to one 0.2 us step
     assert case["settle_us"] - 0.21 <= got["settle_us"] <= case["settle_us"] + 0.01
 
 
-def test_startup_without_bias_current_fails(tmp_path):
-    case = CASE["startup_never_starts"]
-    params = {"standin_tau_fast": case["tau_fast_s"], "standin_tau_slow": case["tau_slow_s"]}
-    code, got = run_bench(tmp_path, "startup", "0", "0", standin="standin_bias.spice",
-                          params=params, kit=True)
+@pytest.mark.parametrize("name", ["startup_never_starts", "startup_ptat_never_starts"])
+def test_startup_without_bias_current_fails(tmp_path, name):
+    code, got = run_bench(tmp_path, "startup", standin="standin_bias.spice",
+                          params=startup_params(CASE[name]), kit=True)
     assert code != 0 and "settle_us" not in got
+
+
+def startup_wave(back_ms):
+    # OUT 50 mV off its operating point at 1 ms, back in a straight line
+    return pwl([(0.0, BASE_V), (1000.0, BASE_V + 0.05), (back_ms * 1000, BASE_V)])
+
+
+@pytest.mark.parametrize("name", ["startup_channel_b_later", "startup_channel_a_later"])
+def test_channel_startup_last_node(tmp_path, name):
+    case = CASE[name]
+    code, got = run_bench(tmp_path, "channel_startup", startup_wave(case["back_a_ms"]),
+                          startup_wave(case["back_b_ms"]))
+    assert code == 0
+    # the figure is the first sample back inside 2 mV, at most one 20 us step late
+    assert case["settle_ms"] - 0.005 <= got["settle_ms"] <= case["settle_ms"] + 0.03
+
+
+def test_channel_startup_never_settles_fails(tmp_path):
+    case = CASE["startup_channel_stuck"]
+    code, got = run_bench(tmp_path, "channel_startup", startup_wave(case["back_a_ms"]),
+                          startup_wave(case["back_b_ms"]))
+    assert code != 0 and "settle_ms" not in got
+
+
+def bump_wave(height_mv):
+    # a 20 us triangle on OUT after the step down at 20 us
+    return pwl([(0.0, BASE_V), (40.0, BASE_V), (50.0, BASE_V + height_mv / 1000), (60.0, BASE_V)])
+
+
+@pytest.mark.parametrize("name", ["supply_two_false", "supply_clean"])
+def test_supply_step_false_pulses(tmp_path, name):
+    case = CASE[name]
+    code, got = run_bench(tmp_path, "supply_step", bump_wave(case["bump_a_mv"]),
+                          bump_wave(case["bump_b_mv"]),
+                          disc_lo=disc_wave(case["lo_a_us"]), disc_hi=disc_wave(case["hi_a_us"]),
+                          disc_lo_b=disc_wave(case["lo_b_us"]), disc_hi_b=disc_wave(case["hi_b_us"]))
+    assert code == 0
+    assert got["false_pulses"] == case["false_pulses"]
+    assert got["excursion_a_mv"] == pytest.approx(abs(case["bump_a_mv"]), abs=0.05)
+    assert got["excursion_b_mv"] == pytest.approx(abs(case["bump_b_mv"]), abs=0.05)
+
+
+def noise_expected(case):
+    # kT/C of R1 across C1 within the bench's 1 kHz to 100 MHz, over the gain
+    kt = 1.380649e-23 * 300.15
+    corner = 1 / (2 * math.pi * 1360 * case["r1_l_um"] * case["c1_f"])
+    share = (math.atan(100e6 / corner) - math.atan(1e3 / corner)) / (math.pi / 2)
+    rms = math.sqrt(kt / case["c1_f"] * share)
+    volts_per_e_b = case["peak_b_mv"] / 1000 / (10 * 6241.5)
+    volts_per_e_a = case["peak_a_mv"] / 1000 / (10 * 6241.5)
+    return rms / volts_per_e_b, rms / volts_per_e_a
+
+
+def noise_wave(peak_mv):
+    # a flat-topped pulse inside the bench's window after the 10 us event
+    top = BASE_V + peak_mv / 1000
+    return pwl([(0.0, BASE_V), (10.5, BASE_V), (11.5, top), (12.5, top), (14.5, BASE_V)])
+
+
+def noise_params(case):
+    return {"standin_r1_l": f'{case["r1_l_um"]}u', "standin_c1": case["c1_f"]}
+
+
+def test_noise_known_answer(tmp_path):
+    case = CASE["noise_r1_alone"]
+    code, got = run_bench(tmp_path, "noise", noise_wave(case["peak_a_mv"]),
+                          noise_wave(case["peak_b_mv"]), standin="standin_docafe_noise.spice",
+                          params=noise_params(case), kit=True)
+    enc_b, enc_a = noise_expected(case)
+    assert code == 0
+    assert got["enc_e"] == pytest.approx(enc_b, rel=0.02)
+    assert got["enc_a_e"] == pytest.approx(enc_a, rel=0.02)
+    assert got["enc_r1_e"] == pytest.approx(got["enc_e"], rel=0.01)
+    for name in ["detector", "input_pair", "fold_sinks", "reset_b", "reset_off", "servo_sink",
+                 "servo_shift", "cancel", "vref_filter", "bias_core", "vref_pin"]:
+        assert got[f"enc_{name}_e"] < 0.01 * got["enc_e"]
+
+
+def test_noise_without_pulse_fails(tmp_path):
+    case = CASE["noise_no_pulse"]
+    code, got = run_bench(tmp_path, "noise", noise_wave(case["peak_a_mv"]),
+                          noise_wave(case["peak_b_mv"]), standin="standin_docafe_noise.spice",
+                          params=noise_params(case), kit=True)
+    assert code != 0 and "enc_e" not in got
+
+
+@pytest.mark.parametrize("name", ["threshold_lo_high", "threshold_hi_high"])
+def test_threshold_error_each_sign(tmp_path, name):
+    case = CASE[name]
+    params = {"standin_off_lo": case["off_lo"], "standin_off_hi": case["off_hi"]}
+    code, got = run_bench(tmp_path, "threshold", standin="standin_docafe_threshold.spice",
+                          params=params)
+    assert code == 0
+    # the error is the offset less the 3.5 mV baseline, over the gain that
+    # the bench measures itself; the stand-in's comparators are nearly steps,
+    # so the figure is good to the width of the search's last bracket
+    gain_lo = 0.154 / got["predicted_lo"]
+    gain_hi = 1.064 / got["predicted_hi"]
+    assert got["error_lo_fc"] == pytest.approx((case["off_lo"] - 0.0035) / gain_lo,
+                                               abs=max(0.05, got["bracket_lo_fc"]))
+    assert got["error_hi_fc"] == pytest.approx((case["off_hi"] - 0.0035) / gain_hi,
+                                               abs=max(0.05, got["bracket_hi_fc"]))
+    assert got["bracket_lo_fc"] < 1 and got["bracket_hi_fc"] < 1
+    # the stand-in's gain is 3.5 mV/fC less the decay inside the 20 ns pulse
+    assert 3.1e-3 < gain_lo < 3.5e-3 and 3.1e-3 < gain_hi < 3.5e-3
+
+
+def test_threshold_without_firing_fails(tmp_path):
+    case = CASE["threshold_lo_dead"]
+    params = {"standin_off_lo": case["off_lo"], "standin_off_hi": case["off_hi"]}
+    code, got = run_bench(tmp_path, "threshold", standin="standin_docafe_threshold.spice",
+                          params=params)
+    assert code != 0 and "error_lo_fc" not in got
+
+
+def preamp_params(case):
+    return {"standin_a0": case["a0"], "standin_cf_a": case["cf_a_ff"] * 1e-15,
+            "standin_cf_b": case["cf_b_ff"] * 1e-15, "standin_supply_ua": case["supply_ua"],
+            "standin_swap": case["swap"]}
+
+
+def test_preamp_block_known_answer(tmp_path):
+    case = CASE["preamp_known"]
+    code, got = run_bench(tmp_path, "preamp_block", standin="standin_preamp.spice",
+                          params=preamp_params(case))
+    a0 = case["a0"]
+    cin_a = 10e3
+    cin_b = 10e3 + case["cf_a_ff"] - case["cf_b_ff"]
+    cf_a = case["cf_a_ff"] * (1 + 1 / a0) + cin_a / a0
+    cf_b = case["cf_b_ff"] * (1 + 1 / a0) + cin_b / a0
+    unit = (cf_a - cf_b) / 18
+    assert code == 0
+    assert got["supply_ua"] == pytest.approx(case["supply_ua"], rel=1e-3)
+    assert got["open_loop_db"] == pytest.approx(20 * math.log10(a0), abs=0.05)
+    assert got["cf_a_ff"] == pytest.approx(cf_a, rel=1e-3)
+    assert got["cf_b_ff"] == pytest.approx(cf_b, rel=1e-3)
+    assert got["stray_ff"] == pytest.approx(cf_b - 2 * unit, abs=0.05)
+
+
+def test_preamp_block_swapped_ranges_fail(tmp_path):
+    code, got = run_bench(tmp_path, "preamp_block", standin="standin_preamp.spice",
+                          params=preamp_params(CASE["preamp_swapped"]))
+    assert code != 0 and "stray_ff" not in got

@@ -65,36 +65,49 @@ power_mw = 2.409
 [power_no_current]
 supply_ma = 0.0
 
-# Channel: events at 10, 70, 130, 190 and 310 us, range change at 250 us with
-# 50 us blanking. The right decisions are DISC_LO at the last four events and
-# DISC_HI at 190 us. Comparator pulses start 2 us after an event.
+# Channel: events at 10, 70, 130, 190 and 1010 us, range change at 950 us
+# with 50 us blanking. The right decisions are DISC_LO at the last four events
+# and DISC_HI at 190 us. Comparator pulses start 2 us after an event. OUT in
+# range B sits 12 mV below VREF before its event.
 [channel_correct]
-lo_us = [72.0, 132.0, 192.0, 312.0]
+lo_us = [72.0, 132.0, 192.0, 1012.0]
 hi_us = [192.0]
 errors = 0
+baseline_b_mv = -12.0
 
 [channel_missing_hi]
-lo_us = [72.0, 132.0, 192.0, 312.0]
+lo_us = [72.0, 132.0, 192.0, 1012.0]
 hi_us = []
 errors = 1
+baseline_b_mv = -12.0
 
 # pulses of both comparators inside the blanking after the range change
 [channel_extra_in_blanking]
-lo_us = [72.0, 132.0, 192.0, 255.0, 312.0]
-hi_us = [192.0, 255.0]
+lo_us = [72.0, 132.0, 192.0, 955.0, 1012.0]
+hi_us = [192.0, 955.0]
 errors = 0
+baseline_b_mv = -12.0
 
 # a DISC_LO pulse between the windows of two events
 [channel_extra_outside]
-lo_us = [60.0, 72.0, 132.0, 192.0, 312.0]
+lo_us = [60.0, 72.0, 132.0, 192.0, 1012.0]
 hi_us = [192.0]
 errors = 1
+baseline_b_mv = -12.0
 
 # two DISC_LO pulses for one event
 [channel_double_lo]
-lo_us = [72.0, 80.0, 132.0, 192.0, 312.0]
+lo_us = [72.0, 80.0, 132.0, 192.0, 1012.0]
 hi_us = [192.0]
 errors = 1
+baseline_b_mv = -12.0
+
+# a pulse just after the blanking, which counts
+[channel_extra_after_blanking]
+lo_us = [72.0, 132.0, 192.0, 1001.0, 1012.0]
+hi_us = [192.0]
+errors = 1
+baseline_b_mv = -12.0
 
 # Preamp loop: A(s) = A0 / ((1 + s/p1)(1 + s/p2)) on the loop stand-in, with the
 # bench's feedback fractions 2/15 (range A) and 0.2/13.2 (range B). Margins
@@ -128,15 +141,141 @@ p2b_hz = 1e6
 [startup_slow_ramp_worse]
 tau_fast_s = 3e-6
 tau_slow_s = 5e-6
+ptat_scale = 1.0
 settle_us = 19.56
 
 [startup_fast_ramp_worse]
 tau_fast_s = 5e-6
 tau_slow_s = 3e-6
+ptat_scale = 1.0
 settle_us = 19.56
+
+# the PTAT outputs take twice as long as ib_pre: 2 x 3 us gives 23.47 us
+[startup_ptat_worse]
+tau_fast_s = 3e-6
+tau_slow_s = 2e-6
+ptat_scale = 2.0
+settle_us = 23.47
 
 # a 1 s time constant leaves a few nA at the end of the run: the bench must
 # fail rather than report a settling time
 [startup_never_starts]
 tau_fast_s = 1.0
 tau_slow_s = 1.0
+ptat_scale = 1.0
+
+# the PTAT outputs never start while ib_pre does
+[startup_ptat_never_starts]
+tau_fast_s = 3e-6
+tau_slow_s = 3e-6
+ptat_scale = 1e6
+
+# Servo loop on the loop stand-in: Rf 50 MOhm, Gs 2 nS into 5 pF and the kit's
+# sink with its level shift at 1 nA. The test works out gm_eff of the sink
+# from its own DC sweep, and the crossover Rf Gs gm_eff / (2 pi Cs) with the
+# margin from the extra pole. The main loops are those of loop_range_a_worse
+# (57.7 and 85.8 deg).
+[servo_plain]
+rf = 50e6
+gs = 2e-9
+cs = 5e-12
+pole_hz = 1e9
+
+# a pole near the crossover puts the servo's margin near 50 deg, below both
+# main loops
+[servo_worst]
+rf = 50e6
+gs = 2e-9
+cs = 5e-12
+pole_hz = 20.0
+
+# no servo transconductance: no crossover, and the bench must fail
+[servo_missing]
+rf = 50e6
+gs = 0.0
+cs = 5e-12
+pole_hz = 1e9
+
+# Channel start-up: OUT leaves its operating point by 50 mV at 1 ms and comes
+# back in a straight line; the channel last within 2 mV sets the figure.
+# Range A back at 11 ms is within 2 mV from 10.6 ms, range B back at 21 ms from
+# 20.2 ms; the figure counts from the end of the 10 us supply ramp.
+[startup_channel_b_later]
+back_a_ms = 11.0
+back_b_ms = 21.0
+settle_ms = 20.19
+
+[startup_channel_a_later]
+back_a_ms = 31.0
+back_b_ms = 6.0
+settle_ms = 29.79
+
+# range B never comes back within 2 mV before 50 ms: the bench must fail
+[startup_channel_stuck]
+back_a_ms = 11.0
+back_b_ms = 80.0
+
+# Supply steps: bumps on OUT of +12 mV in range A and -20 mV in range B, and
+# comparator pulses where there should be none
+[supply_two_false]
+bump_a_mv = 12.0
+bump_b_mv = -20.0
+lo_a_us = []
+hi_a_us = [300.0]
+lo_b_us = [100.0]
+hi_b_us = []
+false_pulses = 2
+
+[supply_clean]
+bump_a_mv = -7.0
+bump_b_mv = 3.0
+lo_a_us = []
+hi_a_us = []
+lo_b_us = []
+hi_b_us = []
+false_pulses = 0
+
+# Noise: R1 alone across 10 pF, 50 kOhm (37 um of rhigh); range B gives
+# 350 mV for 10 fC and range A 35 mV
+[noise_r1_alone]
+r1_l_um = 37.0
+c1_f = 10e-12
+peak_b_mv = 350.0
+peak_a_mv = 35.0
+
+# no range B pulse for the gain: the bench must fail
+[noise_no_pulse]
+r1_l_um = 37.0
+c1_f = 10e-12
+peak_b_mv = 0.0
+peak_a_mv = 35.0
+
+# Threshold: offsets of the stand-in comparators in volts, each sign on each
+[threshold_lo_high]
+off_lo = 0.007
+off_hi = -0.0105
+
+[threshold_hi_high]
+off_lo = -0.0035
+off_hi = 0.014
+
+# the low comparator never fires: no bracket, and the bench must fail
+[threshold_lo_dead]
+off_lo = 10.0
+off_hi = 0.0
+
+# Preamp block: 20 units of 100 fF and a 3 fF stray, A0 1e5, 480 uA
+[preamp_known]
+a0 = 1e5
+cf_a_ff = 2003.0
+cf_b_ff = 203.0
+supply_ua = 480.0
+swap = 0
+
+# the range switch works the wrong way round: the bench must fail
+[preamp_swapped]
+a0 = 1e5
+cf_a_ff = 2003.0
+cf_b_ff = 203.0
+supply_ua = 480.0
+swap = 1

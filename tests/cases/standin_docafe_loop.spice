@@ -1,12 +1,15 @@
 * =============================================================================
-* standin_docafe_loop.spice    test stand-in for the preamp loop bench
+* standin_docafe_loop.spice    channel stand-in for the preamp loop tests
 * =============================================================================
 * Not a circuit of the product. PRE is -A(s) (IN - VREF) around 0.9 V, with
 * A(s) = A0 / ((1 + s/p1) (1 + s/p2)), where A0, p1 and the second pole of
 * each range (p2a with RANGE_B low, p2b with it high) are the parameters
-* standin_a0, standin_p1, standin_p2a and standin_p2b that a test sets. PRE's
-* operating point and the reset gate line sit where the bench checks them.
-.subckt docafe in out disc_lo disc_hi vth_lo vth_hi vref range_b vdd vss
+* standin_a0, standin_p1, standin_p2a and standin_p2b that a test sets. A
+* resistor standin_rf from IN to PRE stands for the reset. The servo is a
+* transconductance standin_gs from IN - PRE into standin_cs, an optional pole
+* at standin_pole_hz, and the kit's NMOS sink and level shift on IN as in the
+* reset cell, so that its loop gain is standin_rf standin_gs gm_eff / s Cs.
+.subckt docafe in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd vss
 E1    n1  vss  vref in {standin_a0}
 R1    n1  n2   1k
 C1    n2  vss  {1 / (6.283185307 * 1k * standin_p1)}
@@ -17,15 +20,32 @@ E2b   n3b vss  n2 vss 1
 R2b   n3b n4b  1k
 C2b   n4b vss  {1 / (6.283185307 * 1k * standin_p2b)}
 Bpre  pre vss  V = 0.9 + v(n4a) + u(v(range_b) - 1.65) * (v(n4b) - v(n4a))
+Rf    in  pre  {standin_rf}
 Vvg   vg  vss  1
-Xrst  vg  standin_loop_gate_replica
+Xrst  in  pre  vg standin_loop_reset
+Xpre  vref standin_loop_filter
 Rout  out  vss 1k
 Rlo   disc_lo vss 1k
 Rhi   disc_hi vss 1k
 .ends docafe
 
-* the reset's replica gate node, vgref, at the gate line's voltage
-.subckt standin_loop_gate_replica vg
-Rq  vg    vgref 1
-Rl  vgref 0     1g
-.ends standin_loop_gate_replica
+* ---- servo and the reset's replica gate node
+.subckt standin_loop_reset in pre vg
+Rq    vg    vgref 1
+Rl    vgref 0     1g
+Gs    0     s1    in pre {standin_gs}
+Cs    s1    0     {standin_cs}
+Rb    s1    vb    1e13
+Vb    vb    0     0.95
+Es    s2    0     s1 0 1
+Rp    s2    sint  1k
+Cp    sint  0     {1 / (6.283185307 * 1k * standin_pole_hz)}
+XMSK  in    sint  sdeg 0 sg13_hv_nmos w=0.5u l=20u
+XMSL  sdeg  sdeg  0    0 sg13_hv_nmos w=0.5u l=20u
+.ends standin_loop_reset
+
+* ---- preamp: VREF filter node vrf at the pin
+.subckt standin_loop_filter vref
+Rf  vref  vrf   1
+Rl  vrf   0     1g
+.ends standin_loop_filter
