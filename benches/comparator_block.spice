@@ -155,6 +155,10 @@ let t_up = -1
 let t_down = -1
 meas tran t_up when v(out1)=v(half) rise=1
 meas tran t_down when v(out1)=v(half) fall=1
+if (t_up lt 0) or (t_down lt 0)
+  echo "comparator_block: no trip at 1.0 V"
+  quit 1
+end
 meas tran vp_up find v(inp1) at=t_up
 meas tran vn_up find v(inn1) at=t_up
 meas tran vp_down find v(inp1) at=t_down
@@ -162,11 +166,6 @@ meas tran vn_down find v(inn1) at=t_down
 let trip_up_mv = (vp_up - vn_up)*1000
 let trip_down_mv = (vp_down - vn_down)*1000
 let hysteresis_mv = trip_up_mv - trip_down_mv
-if t_up lt 0 or t_down lt 0
-  let trip_up_mv = 999
-  let trip_down_mv = -999
-  let hysteresis_mv = 999
-end
 print trip_up_mv trip_down_mv hysteresis_mv
 
 * trip points, sweep at VDD - 0.4 V
@@ -174,6 +173,10 @@ let t_up_top = -1
 let t_down_top = -1
 meas tran t_up_top when v(out2)=v(half) rise=1
 meas tran t_down_top when v(out2)=v(half) fall=1
+if (t_up_top lt 0) or (t_down_top lt 0)
+  echo "comparator_block: no trip at VDD - 0.4 V"
+  quit 1
+end
 meas tran vp_up_top find v(inp2) at=t_up_top
 meas tran vn_up_top find v(inn2) at=t_up_top
 meas tran vp_down_top find v(inp2) at=t_down_top
@@ -181,11 +184,6 @@ meas tran vn_down_top find v(inn2) at=t_down_top
 let trip_up_top_mv = (vp_up_top - vn_up_top)*1000
 let trip_down_top_mv = (vp_down_top - vn_down_top)*1000
 let hysteresis_top_mv = trip_up_top_mv - trip_down_top_mv
-if t_up_top lt 0 or t_down_top lt 0
-  let trip_up_top_mv = 999
-  let trip_down_top_mv = -999
-  let hysteresis_top_mv = 999
-end
 print trip_up_top_mv trip_down_top_mv hysteresis_top_mv
 
 * delay for a 50 mV overdrive step
@@ -193,10 +191,11 @@ let t_cross = -1
 let t_out = -1
 meas tran t_cross when v(inp3)=v(inn3) rise=1
 meas tran t_out when v(out3)=v(half) rise=1
-let delay_ns = (t_out - t_cross)*1e9
-if t_cross lt 0 or t_out lt 0
-  let delay_ns = 1e6
+if (t_cross lt 0) or (t_out lt 0)
+  echo "comparator_block: no output edge for the overdrive step"
+  quit 1
 end
+let delay_ns = (t_out - t_cross)*1e9
 print delay_ns
 
 * shaped pulses

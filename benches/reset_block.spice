@@ -107,6 +107,7 @@ if (tau_a_0na_us lt 0) or (tau_a_1na_us lt 0) or (tau_b_0na_us lt 0) or (tau_b_1
   echo "reset_block: a range gave no result"
   quit 1
 end
+setplot const
 let tau_spread_1na_pct = 100 * abs(tau_b_1na_us - tau_a_1na_us) / tau_a_1na_us
 print tau_a_0na_us tau_a_1na_us tau_b_0na_us tau_b_1na_us tau_spread_1na_pct
 .endc

@@ -462,3 +462,158 @@ def test_preamp_block_swapped_ranges_fail(tmp_path):
     code, got = run_bench(tmp_path, "preamp_block", standin="standin_preamp.spice",
                           params=preamp_params(CASE["preamp_swapped"]))
     assert code != 0 and "stray_ff" not in got
+
+
+def network_transfer(tmp_path, bench="gain_loop", names=("XCd", "XR1", "XC2", "XR2", "Rpre"),
+                     string="r2string", nodes=("pres", "fb", "sum")):
+    """Transfer from a bench's feedback node to INN, from an AC run of the
+    bench's own network lines with the kit's passives."""
+    lines = open(os.path.join(ROOT, "benches", bench + ".spice")).read().splitlines()
+    network = [line for line in lines if line.split()[:1] and line.split()[0] in names]
+    start = next(i for i, line in enumerate(lines) if line.startswith(".subckt " + string))
+    end = next(i for i, line in enumerate(lines) if line.startswith(".ends " + string))
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+    work = tmp_path / "network"
+    work.mkdir()
+    (work / "net.sp").write_text("\n".join(
+        ["shaper network", ".lib " + os.path.join(models, "models", "cornerRES.lib") + " res_typ",
+         ".lib " + os.path.join(models, "models", "cornerCAP.lib") + " cap_typ",
+         f"Vpre {nodes[0]} 0 0.9", f"Vfb {nodes[1]} 0 dc 0.9 ac 1"] + network + lines[start:end + 1] +
+        [".control", "ac dec 50 1 1g", f"wrdata net.txt v({nodes[2]})", ".endc", ".end", ""]))
+    (work / ".spiceinit").write_text(open(os.path.join(models, ".spiceinit")).read())
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    subprocess.run(["ngspice", "-b", "net.sp"], cwd=work, env=env, capture_output=True, timeout=300)
+    rows = [line.split() for line in (work / "net.txt").read_text().splitlines() if line.strip()]
+    return [(float(row[0]), complex(float(row[1]), float(row[2]))) for row in rows]
+
+
+def gain_loop_expected(case, network):
+    """Crossover and margin of A(s) beta(s), interpolated on the network's
+    points; with beta = 1 the open loop's unity-gain frequency."""
+    def loop(f, beta):
+        s = 2j * math.pi * f
+        return case["a0"] * beta / ((1 + s / (2 * math.pi * case["p1_hz"])) * (1 + s / (2 * math.pi * case["p2_hz"])))
+    points = [(f, loop(f, beta)) for f, beta in network]
+    for (f0, l0), (f1, l1) in zip(points, points[1:]):
+        if abs(l0) >= 1 > abs(l1):
+            share = math.log(abs(l0)) / (math.log(abs(l0)) - math.log(abs(l1)))
+            crossing = f0 * (f1 / f0) ** share
+            phase0, phase1 = math.degrees(cmath.phase(l0)), math.degrees(cmath.phase(l1))
+            return crossing, 180 + phase0 + share * (phase1 - phase0)
+    raise AssertionError("the expected loop has no crossing")
+
+
+def gain_stage_params(case):
+    return {"standin_a0": case["a0"], "standin_p1": case["p1_hz"], "standin_p2": case["p2_hz"],
+            "standin_supply_ua": case["supply_ua"]}
+
+
+@pytest.mark.parametrize("name", ["gain_loop_wide", "gain_loop_narrow"])
+def test_gain_loop_margin(tmp_path, name):
+    case = CASE[name]
+    code, got = run_bench(tmp_path, "gain_loop", standin="standin_gain_stage.spice",
+                          params=gain_stage_params(case), kit=True)
+    crossing, margin = gain_loop_expected(case, network_transfer(tmp_path))
+    assert code == 0
+    assert got["crossing_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
+    assert got["pm_deg"] == pytest.approx(margin, abs=1.0)
+
+
+def test_gain_loop_without_gain_fails(tmp_path):
+    case = CASE["gain_loop_no_gain"]
+    code, got = run_bench(tmp_path, "gain_loop", standin="standin_gain_stage.spice",
+                          params=gain_stage_params(case), kit=True)
+    assert code != 0 and "pm_deg" not in got
+
+
+@pytest.mark.parametrize("name", ["reset_a_slower", "reset_b_slower"])
+def test_reset_block_decay_constants(tmp_path, name):
+    case = CASE[name]
+    code, got = run_bench(tmp_path, "reset_block", standin="standin_reset_block.spice",
+                          params={"standin_rb": case["rb"], "standin_ra": case["ra"]})
+    assert code == 0
+    for leak in ("0na", "1na"):
+        assert got[f"tau_a_{leak}_us"] == pytest.approx(case["tau_a_us"], rel=5e-3)
+        assert got[f"tau_b_{leak}_us"] == pytest.approx(case["tau_b_us"], rel=5e-3)
+    assert got["tau_spread_1na_pct"] == pytest.approx(case["spread_pct"], abs=0.1)
+
+
+def test_reset_block_without_decay_fails(tmp_path):
+    case = CASE["reset_b_stuck"]
+    code, got = run_bench(tmp_path, "reset_block", standin="standin_reset_block.spice",
+                          params={"standin_rb": case["rb"], "standin_ra": case["ra"]})
+    assert code != 0 and "tau_spread_1na_pct" not in got
+
+
+def comparator_params(case):
+    return {"standin_offset": case["offset_mv"] / 1000, "standin_hyst": case["hyst_mv"] / 1000,
+            "standin_supply_ua": case["supply_ua"]}
+
+
+@pytest.mark.parametrize("name", ["comparator_fires", "comparator_late"])
+def test_comparator_block_known_answer(tmp_path, name):
+    case = CASE[name]
+    code, got = run_bench(tmp_path, "comparator_block", standin="standin_comparator.spice",
+                          params=comparator_params(case))
+    up = case["offset_mv"] + case["hyst_mv"] / 2
+    down = case["offset_mv"] - case["hyst_mv"] / 2
+    assert code == 0
+    for suffix in ("", "_top"):
+        assert got[f"trip_up{suffix}_mv"] == pytest.approx(up, abs=0.1)
+        assert got[f"trip_down{suffix}_mv"] == pytest.approx(down, abs=0.1)
+        assert got[f"hysteresis{suffix}_mv"] == pytest.approx(case["hyst_mv"], abs=0.2)
+    # the output pole (50 kOhm into 1 pF and the bench's 50 fF) to half swing,
+    # 1 ns of the stand-in's hysteresis node, and the time the 100 mV in 10 ns
+    # step takes from the crossing to the trip point
+    assert got["delay_ns"] == pytest.approx(math.log(2) * 52.5 + 1 + up / 100 * 10, abs=1.5)
+    assert got["fires_7mv"] == (1 if up < 7 else 0)
+    assert got["fires_below"] == 0
+    assert got["supply_ua"] == pytest.approx(case["supply_ua"] + 5, rel=1e-3)
+
+
+def test_comparator_block_without_switching_fails(tmp_path):
+    code, got = run_bench(tmp_path, "comparator_block", standin="standin_comparator.spice",
+                          params=comparator_params(CASE["comparator_dead"]))
+    assert code != 0 and "trip_up_mv" not in got
+
+
+def test_bias_block_known_answer(tmp_path):
+    case = CASE["bias_known"]
+    code, got = run_bench(tmp_path, "bias_block", standin="standin_bias_block.spice", kit=True,
+                          params={"standin_scale": case["scale"], "standin_line_pct": case["line_pct"],
+                                  "standin_core_ua": case["core_ua"]})
+    assert code == 0
+    nominal = 20 * (1 + case["line_pct"] / 100 * 0.6 / 0.9)
+    assert got["ib_pre_ua"] == pytest.approx(nominal, rel=1e-3)
+    assert got["ib_rst_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert got["ib_flt_ua"] == pytest.approx(0.27, rel=1e-3)
+    assert got["ib_ota_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert got["supply_ua"] == pytest.approx(nominal + 1 + 0.27 + 10 + 5 + 5 + case["core_ua"], rel=1e-3)
+    assert got["line_pct"] == pytest.approx(100 * 20 * case["line_pct"] / 100 / nominal, rel=1e-2)
+
+
+def test_bias_block_without_current_fails(tmp_path):
+    case = CASE["bias_dead"]
+    code, got = run_bench(tmp_path, "bias_block", standin="standin_bias_block.spice", kit=True,
+                          params={"standin_scale": case["scale"], "standin_line_pct": case["line_pct"],
+                                  "standin_core_ua": case["core_ua"]})
+    assert code != 0 and "line_pct" not in got
+
+
+@pytest.mark.parametrize("name", ["gain_loop_wide", "gain_loop_narrow"])
+def test_gain_ota_block_loop_and_gain(tmp_path, name):
+    # the stand-in has no output limits, so the swing and step figures are
+    # not checked here
+    case = CASE[name]
+    code, got = run_bench(tmp_path, "gain_ota_block", standin="standin_gain_stage.spice",
+                          params=gain_stage_params(case), kit=True)
+    network = network_transfer(tmp_path, "gain_ota_block", ("Rpre2", "XCd2", "XR1n2", "XC22", "XR22"),
+                               "rstring", ("vrefs", "fb2", "inn2"))
+    crossing, margin = gain_loop_expected(case, network)
+    unity, _ = gain_loop_expected(case, [(f, 1) for f, _ in network])
+    assert code == 0
+    assert got["dc_gain_db"] == pytest.approx(20 * math.log10(case["a0"]), abs=0.05)
+    assert got["gbw_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
+    assert got["fu_loop_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
+    assert got["pm_deg"] == pytest.approx(margin, abs=1.0)
+    assert got["supply_ua"] == pytest.approx(case["supply_ua"] + 10, rel=1e-3)

@@ -45,35 +45,44 @@ the stop, and a measurement after it may print a figure from a cut-off run.
 Every transient bench now checks that its last time point reaches the end
 time and stops with an error if not.
 
-In the first whole sign-off run that check fired in 63 of 90 threshold
-samples, in the transfer bench at fast and in the noise bench at fast and
--40 C, each with "timestep too small" on VREF shortly after a large event.
-The waveforms up to the stop showed no oscillation. Every event bench now
-limits the step to 20 ns (the noise bench to 10 ns), and the failed runs
-(transfer at fast, noise at fast and -40 C, threshold sample 3 at typical)
-then ran to the end.
+The earlier benches retried a stopped transient with other tolerances and
+steps, and an operating point with larger gmin. Sign-off voids a run whose log
+holds any ngspice error, so a retry never mends a run, and since the solver
+options of signoff/docafe.toml (itl2 = 1000, rshunt = 1e14) ngspice finds the
+channel's operating point by Newton and gmin stepping at every corner. Every
+bench of the channel now runs one plain operating point, checks its slow
+nodes, and runs each transient once at the sign-off tolerances:
 
-In the next whole run five of the first 30 typical threshold samples still
-stopped, now a few microseconds after an event, where a comparator switches
-back. The current tolerance looked like the cause, since abstol = 1e-14 A,
-which the operating point needs for its picoampere paths, is very tight for
-a transient. The benches now set abstol to 1e-12 A for each transient and back
-to 1e-14 A before each operating point. Typical sample 1 then ran all seven
-passes, and its four passes that had run before agreed within 2 ppm of
-charge. Other samples still stopped, and at 1e-12 A the transient's own
-operating point sometimes came from ngspice's fallback although the checked
-one had converged. A transient is therefore tried up to three times: at
-1e-12 A, at 1e-14 A (whose operating point is the checked one) and at
-1e-14 A with 7 ns steps. A try counts only if it reaches its end time and
-starts with the reset gate line on its replica, and a bench whose three
-tries fail stops with an error. 7 ns steps carried threshold samples 3 and
-12 to the end. In the final whole run one threshold sample (fast, sample 5)
-still ended its first try with "timestep too small" and printed its figure
-from the second. The sign-off run counts a log with an aborted analysis as
-an error, so the threshold rows stay open until the step collapse itself is
-understood. The end time is read into a guard value first, so an
-analysis that made no point at all cannot pass the check on an older plot's
-time vector.
+.. list-table:: Checks on the operating point and the transient
+   :header-rows: 1
+
+   * - Check
+     - Limit
+   * - IN against the VREF pin
+     - 5 mV
+   * - PRE against IN (the servo holds PRE on IN)
+     - 5 mV
+   * - reset gate line against its replica
+     - 5 mV
+   * - VREF filter node against the VREF pin
+     - 1 mV
+   * - first transient point against the checked operating point, summed
+       over IN, PRE, the gate line, the servo integrator and the filter node
+     - 1 mV
+   * - last transient point against the end time
+     - 0.1 %
+
+A bench that misses any of them stops with its reason and no figure. The
+channel benches run with steps of at most 50 ns (20 ns in the threshold
+and ratio benches, 10 ns in the noise bench's gain transient), and none has
+stopped with these circuits at the three corners.
+
+One transient did stop, in the first cut of the channel start-up bench: with
+the VREF pin held at 0.9 V from the start of the supply ramp, the transient
+stopped 4 us after the ramp with "timestep too small" on VREF, at the same
+time with 20 us and 2 us step limits. With the pin ramped with the supply,
+as a reference made from it would be, it ran through. With reltol = 1e-4 it
+ran through as well, but the sign-off tolerances were kept.
 
 5. Noise result lost
 ====================

@@ -279,3 +279,79 @@ cf_a_ff = 2003.0
 cf_b_ff = 203.0
 supply_ua = 480.0
 swap = 1
+
+# Gain stage loop: A(s) = A0 / ((1 + s/p1)(1 + s/p2)) on the stand-in, times
+# the shaper network of the bench, whose transfer the test takes from its own
+# AC run of the bench's network lines
+[gain_loop_wide]
+a0 = 3000.0
+p1_hz = 10e3
+p2_hz = 60e6
+supply_ua = 100.0
+
+[gain_loop_narrow]
+a0 = 3000.0
+p1_hz = 10e3
+p2_hz = 8e6
+supply_ua = 100.0
+
+# a gain of 0.3 never reaches unity loop gain: the bench must fail
+[gain_loop_no_gain]
+a0 = 0.3
+p1_hz = 10e3
+p2_hz = 60e6
+supply_ua = 100.0
+
+# Reset block: range B decays with Rb x 0.2 pF, range A with Ra || Rb x 2 pF
+# 20 us in range B and 21 us in range A, 4.76 % apart
+[reset_a_slower]
+rb = 100e6
+ra = 11.7318e6
+tau_a_us = 21.0
+tau_b_us = 20.0
+spread_pct = 4.762
+
+# 20 us in range B and 19 us in range A, 5.26 % apart
+[reset_b_slower]
+rb = 100e6
+ra = 10.4972e6
+tau_a_us = 19.0
+tau_b_us = 20.0
+spread_pct = 5.263
+
+# range B does not decay within the run: the bench must fail
+[reset_b_stuck]
+rb = 1e15
+ra = 11.7318e6
+
+# Comparator block: trip points at offset +- hysteresis / 2 in mV, a 50 ns
+# output pole (34.7 ns to half swing), 20 uA of supply and 5 uA of bias input
+[comparator_fires]
+offset_mv = 1.0
+hyst_mv = 4.0
+supply_ua = 20.0
+
+# an offset of 9 mV: the pulse 7 mV above the threshold must not fire, and
+# the trip points move up
+[comparator_late]
+offset_mv = 9.0
+hyst_mv = 2.0
+supply_ua = 20.0
+
+# the output never switches: the bench must fail
+[comparator_dead]
+offset_mv = 500.0
+hyst_mv = 2.0
+supply_ua = 20.0
+
+# Bias block: fixed output currents, 2 % line change of ib_pre, 3 uA core
+[bias_known]
+scale = 1.0
+line_pct = 2.0
+core_ua = 3.0
+
+# no output current: the bench must fail
+[bias_dead]
+scale = 0.0
+line_pct = 2.0
+core_ua = 3.0
