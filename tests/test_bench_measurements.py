@@ -332,8 +332,8 @@ def test_channel_startup_last_node(tmp_path, name):
     code, got = run_bench(tmp_path, "channel_startup", startup_wave(case["back_a_ms"]),
                           startup_wave(case["back_b_ms"]))
     assert code == 0
-    # the figure is the first sample back inside 2 mV, at most one 20 us step late
-    assert case["settle_ms"] - 0.005 <= got["settle_ms"] <= case["settle_ms"] + 0.03
+    # the figure is the first sample back inside 2 mV, at most one 10 us step late
+    assert case["settle_ms"] - 0.005 <= got["settle_ms"] <= case["settle_ms"] + 0.02
 
 
 def test_channel_startup_never_settles_fails(tmp_path):

@@ -77,12 +77,18 @@ channel benches run with steps of at most 50 ns (20 ns in the threshold
 and ratio benches, 10 ns in the noise bench's gain transient), and none has
 stopped with these circuits at the three corners.
 
-One transient did stop, in the first cut of the channel start-up bench: with
-the VREF pin held at 0.9 V from the start of the supply ramp, the transient
-stopped 4 us after the ramp with "timestep too small" on VREF, at the same
-time with 20 us and 2 us step limits. With the pin ramped with the supply,
-as a reference made from it would be, it ran through. With reltol = 1e-4 it
-ran through as well, but the sign-off tolerances were kept.
+Two transients did stop, both in first cuts of the channel start-up bench,
+and both with "timestep too small" on VREF:
+
+- With the VREF pin held at 0.9 V from the start of the supply ramp, the
+  transient stopped 4 us after the ramp, at the same time with 20 us and 2 us
+  step limits. With the pin ramped with the supply, as a reference made from
+  it would be, it ran through. With reltol = 1e-4 it ran through as well, but
+  the sign-off tolerances were kept.
+- With a 100 us step limit, the range B channel at slow stopped at 4.4 ms. Its
+  preamplifier sits at the lower rail until the servo integrator, charging at
+  0.35 V/ms, takes the detector leakage off the two reset units, and the step
+  collapsed where the preamplifier leaves the rail. With 10 us it ran through.
 
 5. Noise result lost
 ====================
@@ -111,31 +117,122 @@ Cause: the benches' figures are worked out in ngspice control code, which
 had no test with a known answer, so a wrong window, sign or fit would have
 shown only as a wrong row.
 
-Fix, in part: tests/test_bench_measurements.py runs benches on stand-ins
-with known answers and compares what they print with figures worked out in
-the test. The transfer, recovery, ratio, power and channel benches run on a
-stand-in channel (tests/cases/standin_docafe.spice) whose OUT and comparator
-outputs are PWL waveforms and whose supply current the test sets; the
-preamp_loop bench on a stand-in with a known two-pole gain in each range
-(standin_docafe_loop.spice); the startup bench on a stand-in bias that
-settles with a known time constant (standin_bias.spice). The cases are a
-compressive transfer, single high and low peaks in both orders, an inverted
-output, bumps of both signs at the window's edge, a range with no pulse, no
-supply current, comparator pulses that are right, missing, doubled, between
-events or inside the blanking after the range change, margins where either
-range is the worse and no loop gain, settling where either supply ramp is
-the worse and a bias that never starts.
+Fix: tests/test_bench_measurements.py runs every bench on stand-ins with
+known answers and compares what it prints with figures worked out in the
+test. The stand-ins in tests/cases/ are listed in the table below.
+
+.. list-table:: Stand-ins of the measurement tests
+   :header-rows: 1
+
+   * - Stand-in
+     - Benches
+     - Known answer
+   * - standin_docafe.spice
+     - transfer, recovery, ratio, power, channel, channel_startup,
+       supply_step
+     - OUT and comparator outputs are PWL waveforms, supply current set
+   * - standin_docafe_loop.spice
+     - preamp_loop
+     - two-pole gain in each range, reset resistor, servo transconductor
+       and capacitor with an optional pole, the kit's sink and level shift
+   * - standin_docafe_noise.spice
+     - noise
+     - one rhigh across a capacitor, close to kT/C in the bench's band;
+       every other named device present with its pins on ground
+   * - standin_docafe_threshold.spice
+     - threshold
+     - single-pole charge gain near 3.5 mV/fC, comparators with set offsets
+   * - standin_preamp.spice, standin_reset_block.spice
+     - preamp_block, reset_block
+     - set gain, feedback capacitors and reset resistors
+   * - standin_gain_stage.spice
+     - gain_loop, gain_ota_block
+     - two-pole gain; the network's transfer comes from the test's own AC
+       run of the bench's network lines
+   * - standin_comparator.spice, standin_bias.spice, standin_bias_block.spice
+     - comparator_block, startup, bias_block
+     - trip points and output pole; settling time constants; currents and
+       line change
+
+The cases are a compressive transfer, single high and low peaks in both
+orders, an inverted output, bumps of both signs at the window's edge, a range
+with no pulse, no supply current, comparator pulses that are right, missing,
+doubled, between events, inside or just after the blanking after the range
+change, margins where either main range or the servo is the worse and no
+loop gain or no servo, settling where either supply ramp or the PTAT outputs
+are the worse and a bias that never starts, a channel start-up where either
+range is the later and one that never settles, supply steps with and without
+comparator pulses in either range, threshold offsets of both signs on both
+comparators and one that never fires, feedback capacitors right and swapped,
+decay constants with either range the slower and one that never decays, and
+comparators that fire, fire late or never switch.
 
 The inverted output ends the transfer bench with an ngspice division error,
-exit code 0 and no figure printed; a range A without pulse ends the recovery
-bench with exit code 1; a range B without pulse gives a ratio of 0, outside
-the row's window; no supply current ends the power bench with exit code 1.
-The start-up figure is the last time step outside 2 %, so it falls short of
-the true settling by up to one step (0.2 us with the 1 ms ramp), far inside
-the 50 us limit.
+exit code 0 and no figure printed; every other missing or garbled input ends
+its bench with exit code 1 and no figure, except a range B without pulse in
+the ratio bench, which gives a ratio of 0, outside the row's window. The
+start-up figure is the last time step outside 2 %, so it falls short of the
+true settling by up to one step (0.2 us with the 1 ms ramp), far inside the
+50 us limit. The channel start-up figure is the first time step back inside
+2 mV, so it is late by up to one step. The threshold search ends with a
+bracket of 0.1 to 0.7 fC on a comparator that is nearly a step, and the
+figure is good to that width. The swing and step figures of gain_ota_block
+are not tested, because the stand-in has no output limits.
 
 The first recovery case expected 0.6 % and 0.5 % because its bumps at 14 us
 were taken to lie before the window, but they are 4 us wide and still at
 half height at 15 us; the bench's 0.9955 % was right and the case's figures
-were corrected. The noise, threshold, gain_loop and block benches have no
-such test yet (signoff/pending, bench_tests).
+were corrected.
+
+8. Supply current lost to the save list
+=======================================
+
+Cause: with a save list the power bench no longer kept the supply's branch
+current, the measure of its average failed, and the guard value of -1 A gave
+3300 mW. The known-answer test showed it.
+
+Fix: the save list holds vdd#branch, and the guard is +1 A, which gives a
+negative power and stops the bench.
+
+9. Recovery window opened between time steps
+============================================
+
+Cause: a measure of the largest deviation in a window reads the time steps
+inside it, so with 50 ns steps the value at 15 us, where the tail is
+steepest, was missed. The known-answer test read 0.975 % for 1 %.
+
+Fix: the value at 15 us is read on its own and taken into the extremes.
+
+10. Noise contributions by device
+=================================
+
+Cause: the earlier bench summed six generators of each MOS device in squares.
+The kit's PSP model has fifteen, two of them named "flicker", so the sum left
+out the second flicker generator and eight others. The rhigh generators have
+spaces in their names.
+
+Fix: each MOS device's own total is read, whose name ends in a space and
+which holds every generator, and R1 is the sum in squares of its six
+generators, read by their quoted names. The rhigh device total is not a sum
+in squares (in a small test deck it read 4.0e-4 V against 6.3e-5 V from its
+generators and 6.4e-5 V in all) and is not used.
+
+11. Figures printed from two plots
+==================================
+
+Cause: a print of vectors from more than one plot puts the plot's name before
+each (const.tau_a_0na_us), which the known-answer tests did not read as a
+figure.
+
+Fix: the reset_block, preamp_block and threshold benches return to the
+constant plot before their results.
+
+12. A crossing that must not happen
+===================================
+
+Cause: the comparator block bench measured the output crossing of the pulse 7
+mV below the threshold, which must not fire. The failed measure is an ngspice
+error, which voids the run.
+
+Fix: the peak of each output is read and compared with half the supply, and
+a missing trip or edge now stops the bench instead of printing 999.
