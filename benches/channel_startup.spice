@@ -6,8 +6,13 @@ channel start-up from a supply ramp, both ranges
 .include benches/detector.spice
 
 * ---- timing
+* SETTLE stays high for 15 ms from the start of the ramp, the time the event
+* logic is to give it after reset. With SETTLE held high, range A's PRE and
+* OUT came within 2 mV of their level after 10.6 ms at typical and 6.8 ms at
+* slow; the servo integrator then moves a few millivolts more at the slow
+* rate once SETTLE is low.
 .param t_ramp   = 10u
-.param t_settle = 5m
+.param t_settle = 15m
 .param range_select = 0
 
 * ---- pins
@@ -26,6 +31,14 @@ Vlo   lo_s   0 1.054
 Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
 Rhi   hi_s   vth_hi 1k
+
+* ---- solver
+* At the sign-off tolerances the power-up transient at slow stopped with
+* 'timestep too small' on VREF at 41 us, a smooth point, where a run of the
+* same deck ending at 42 us went through. A tenth of the default relative
+* tolerance, which the kit's MOS models are known to need in such stops,
+* carried it through.
+.option reltol=1e-4
 
 * ---- channel and loads
 Xdet  in detector

@@ -92,7 +92,7 @@ let op_vrf = v(xdut.xpre.vrf)
 
 while pass lt 7
   * ---------------------------------------------------------------- transient
-  tran 20n 26u 0 20n
+  tran 20n 26u 0 50n
   let t_end = time[length(time) - 1]
   if t_end lt 26e-6 * 0.999
     echo "threshold: transient stopped at $&t_end s"

@@ -73,9 +73,9 @@ nodes, and runs each transient once at the sign-off tolerances:
      - 0.1 %
 
 A bench that misses any of them stops with its reason and no figure. The
-channel benches run with steps of at most 50 ns (20 ns in the threshold
-and ratio benches, 10 ns in the noise bench's gain transient), and none has
-stopped with these circuits at the three corners.
+channel benches run with steps of at most 50 ns (20 ns in the ratio bench,
+10 ns in the noise bench's gain transient, 10 us in the channel start-up
+bench).
 
 Two transients did stop, both in first cuts of the channel start-up bench,
 and both with "timestep too small" on VREF:
