@@ -412,18 +412,18 @@ def test_threshold_error_each_sign(tmp_path, name):
     code, got = run_bench(tmp_path, "threshold", standin="standin_docafe_threshold.spice",
                           params=params)
     assert code == 0
-    # the error is the offset less the 3.5 mV baseline, over the gain that
+    # the error is the offset less the 9.5 mV baseline, over the gain that
     # the bench measures itself; the stand-in's comparators are nearly steps,
     # so the figure is good to the width of the search's last bracket
     gain_lo = 0.154 / got["predicted_lo"]
     gain_hi = 1.064 / got["predicted_hi"]
-    assert got["error_lo_fc"] == pytest.approx((case["off_lo"] - 0.0035) / gain_lo,
+    assert got["error_lo_fc"] == pytest.approx((case["off_lo"] - 0.00951) / gain_lo,
                                                abs=max(0.05, got["bracket_lo_fc"]))
-    assert got["error_hi_fc"] == pytest.approx((case["off_hi"] - 0.0035) / gain_hi,
+    assert got["error_hi_fc"] == pytest.approx((case["off_hi"] - 0.00951) / gain_hi,
                                                abs=max(0.05, got["bracket_hi_fc"]))
     assert got["bracket_lo_fc"] < 1 and got["bracket_hi_fc"] < 1
-    # the stand-in's gain is 3.5 mV/fC less the decay inside the 20 ns pulse
-    assert 3.1e-3 < gain_lo < 3.5e-3 and 3.1e-3 < gain_hi < 3.5e-3
+    # the stand-in's gain is 3.5 mV/fC, less a little decay in the pulse
+    assert 3.4e-3 < gain_lo < 3.52e-3 and 3.4e-3 < gain_hi < 3.52e-3
 
 
 def test_threshold_without_firing_fails(tmp_path):
