@@ -9,8 +9,8 @@ channel start-up from a supply ramp, both ranges
 * SETTLE stays high for 15 ms from the start of the ramp, the time the event
 * logic is to give it after reset. With SETTLE held high, range A's PRE and
 * OUT came within 2 mV of their level after 10.6 ms at typical and 6.8 ms at
-* slow; the servo integrator then moves a few millivolts more at the slow
-* rate once SETTLE is low.
+* slow. The servo integrator then moves a few millivolts more at its slow
+* rate once SETTLE is low, and in range A that sets the figure.
 .param t_ramp   = 10u
 .param t_settle = 15m
 .param range_select = 0
