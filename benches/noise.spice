@@ -49,15 +49,12 @@ let enc_e = -1
 let enc_a_e = -1
 let vpe_b = -1
 let n_detector = -1
-let n_input_pair = -1
-let n_fold_sinks = -1
 let n_reset_b = -1
 let n_reset_off = -1
 let n_servo_sink = -1
 let n_servo_shift = -1
 let n_cancel = -1
 let n_r1 = -1
-let n_vref_filter = -1
 let n_bias_core = -1
 let n_vref_pin = -1
 let n_total_b = -1
@@ -72,7 +69,8 @@ foreach range 1 0
   let off_pre = abs(v(xdut.pre) - v(in))
   let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
   let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
-  if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+  * the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
+  if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
     echo "noise: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
     quit 1
   end
@@ -88,17 +86,16 @@ foreach range 1 0
   if $range gt 0
     * A MOS device's total has a trailing space in its name and holds both of
     * its generators named 'flicker'. The rhigh total is not a sum in squares,
-    * so R1 is summed from its own generators.
+    * so R1 is summed from its own generators. The drawn preamplifier's
+    * devices (input pair, folded-cascode sinks, VREF filter) come from the
+    * extracted netlist under numbered names, so their share stays in other_e.
     let n_detector = onoise_total_d.xdet.dshot^2
-    let n_input_pair = "onoise_total_n.xdut.xpre.xm1.nsg13_hv_pmos "^2 + "onoise_total_n.xdut.xpre.xm2.nsg13_hv_pmos "^2
-    let n_fold_sinks = "onoise_total_n.xdut.xpre.xmn1.nsg13_hv_nmos "^2 + "onoise_total_n.xdut.xpre.xmn2.nsg13_hv_nmos "^2
     let n_reset_b = "onoise_total_n.xdut.xrst.xmfb.nsg13_hv_pmos "^2
     let n_reset_off = "onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos "^2
     let n_servo_sink = "onoise_total_n.xdut.xrst.xmsk.nsg13_hv_nmos "^2
     let n_servo_shift = "onoise_total_n.xdut.xrst.xmsl.nsg13_hv_nmos "^2
     let n_cancel = "onoise_total_n.xdut.xsh.xmz.nsg13_hv_pmos "^2
     let n_r1 = "onoise_total_n.xdut.xsh.xr1.nr1_body thermal noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_body 1/f noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 2 resistance thermal noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 1 parasitic shot noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 2 parasitic shot noise"^2
-    let n_vref_filter = "onoise_total_n.xdut.xpre.xmfr.nsg13_hv_nmos "^2
     let n_bias_core = "onoise_total_n.xdut.xbias.xmp1.nsg13_hv_pmos "^2 + "onoise_total_n.xdut.xbias.xmp2.nsg13_hv_pmos "^2
     let n_bias_core = n_bias_core + "onoise_total_n.xdut.xbias.xmn1.nsg13_hv_nmos "^2 + "onoise_total_n.xdut.xbias.xmn2.nsg13_hv_nmos "^2
     let n_vref_pin = onoise_total_rref^2
@@ -138,11 +135,11 @@ if (enc_e lt 0) or (enc_a_e lt 0) or (n_total_b lt 0)
   echo "noise: a range gave no result"
   quit 1
 end
-if (n_detector lt 0) or (n_input_pair lt 0) or (n_fold_sinks lt 0) or (n_reset_b lt 0) or (n_reset_off lt 0) or (n_servo_sink lt 0)
+if (n_detector lt 0) or (n_reset_b lt 0) or (n_reset_off lt 0) or (n_servo_sink lt 0)
   echo "noise: a range B contribution is missing"
   quit 1
 end
-if (n_servo_shift lt 0) or (n_cancel lt 0) or (n_r1 lt 0) or (n_vref_filter lt 0) or (n_bias_core lt 0) or (n_vref_pin lt 0)
+if (n_servo_shift lt 0) or (n_cancel lt 0) or (n_r1 lt 0) or (n_bias_core lt 0) or (n_vref_pin lt 0)
   echo "noise: a range B contribution is missing"
   quit 1
 end
@@ -151,22 +148,19 @@ print enc_e enc_a_e
 * ---------------------------------------------------------------- range B contributions
 * other_e is what the listed devices leave of the total
 let enc_detector_e = sqrt(n_detector) / vpe_b
-let enc_input_pair_e = sqrt(n_input_pair) / vpe_b
-let enc_fold_sinks_e = sqrt(n_fold_sinks) / vpe_b
 let enc_reset_b_e = sqrt(n_reset_b) / vpe_b
 let enc_reset_off_e = sqrt(n_reset_off) / vpe_b
 let enc_servo_sink_e = sqrt(n_servo_sink) / vpe_b
 let enc_servo_shift_e = sqrt(n_servo_shift) / vpe_b
 let enc_cancel_e = sqrt(n_cancel) / vpe_b
 let enc_r1_e = sqrt(n_r1) / vpe_b
-let enc_vref_filter_e = sqrt(n_vref_filter) / vpe_b
 let enc_bias_core_e = sqrt(n_bias_core) / vpe_b
 let enc_vref_pin_e = sqrt(n_vref_pin) / vpe_b
-let listed = n_detector + n_input_pair + n_fold_sinks + n_reset_b + n_reset_off + n_servo_sink
-let listed = listed + n_servo_shift + n_cancel + n_r1 + n_vref_filter + n_bias_core + n_vref_pin
+let listed = n_detector + n_reset_b + n_reset_off + n_servo_sink
+let listed = listed + n_servo_shift + n_cancel + n_r1 + n_bias_core + n_vref_pin
 let enc_other_e = sqrt(abs(n_total_b - listed)) / vpe_b
-print enc_detector_e enc_input_pair_e enc_fold_sinks_e enc_reset_b_e enc_reset_off_e
-print enc_servo_sink_e enc_servo_shift_e enc_cancel_e enc_r1_e enc_vref_filter_e
+print enc_detector_e enc_reset_b_e enc_reset_off_e
+print enc_servo_sink_e enc_servo_shift_e enc_cancel_e enc_r1_e
 print enc_bias_core_e enc_vref_pin_e enc_other_e
 .endc
 .end

@@ -56,7 +56,8 @@ let off_in = abs(v(in_a) - v(vref_a))
 let off_pre = abs(v(xdut_a.pre) - v(in_a))
 let off_vg = abs(v(xdut_a.vg) - v(xdut_a.xrst.vgref))
 let off_vrf = abs(v(xdut_a.xpre.vrf) - v(vref_a))
-if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+* the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
+if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
   echo "supply_step: slow node of range A off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
   quit 1
 end
@@ -64,7 +65,7 @@ let off_in = abs(v(in_b) - v(vref_b))
 let off_pre = abs(v(xdut_b.pre) - v(in_b))
 let off_vg = abs(v(xdut_b.vg) - v(xdut_b.xrst.vgref))
 let off_vrf = abs(v(xdut_b.xpre.vrf) - v(vref_b))
-if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
   echo "supply_step: slow node of range B off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
   quit 1
 end

@@ -80,7 +80,8 @@ let off_in = abs(v(in) - v(vref))
 let off_pre = abs(v(xdut.pre) - v(in))
 let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
 let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
-if (off_in gt 5e-3) or (off_pre gt 5e-3) or (off_vg gt 5e-3) or (off_vrf gt 1e-3)
+* the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
+if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
   echo "threshold: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
   quit 1
 end
@@ -195,6 +196,13 @@ while pass lt 7
     let step_cap = 2 * step_cap
   end
   let pass = pass + 1
+  * both brackets within 0.5 fC: the interpolation below is then good to
+  * about 0.1 fC, and every further pass costs an operating point
+  if (below_q_lo ge 0) and (above_q_lo ge 0) and (below_q_hi ge 0) and (above_q_hi ge 0)
+    if (abs(above_q_lo - below_q_lo) le 0.5) and (abs(above_q_hi - below_q_hi) le 0.5)
+      let pass = 7
+    end
+  end
   if pass lt 7
     let now_q_lo = next_q_lo
     let now_q_hi = next_q_hi

@@ -392,8 +392,8 @@ def test_noise_known_answer(tmp_path):
     assert got["enc_e"] == pytest.approx(enc_b, rel=0.02)
     assert got["enc_a_e"] == pytest.approx(enc_a, rel=0.02)
     assert got["enc_r1_e"] == pytest.approx(got["enc_e"], rel=0.01)
-    for name in ["detector", "input_pair", "fold_sinks", "reset_b", "reset_off", "servo_sink",
-                 "servo_shift", "cancel", "vref_filter", "bias_core", "vref_pin"]:
+    for name in ["detector", "reset_b", "reset_off", "servo_sink", "servo_shift", "cancel",
+                 "bias_core", "vref_pin"]:
         assert got[f"enc_{name}_e"] < 0.01 * got["enc_e"]
 
 

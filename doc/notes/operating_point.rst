@@ -53,6 +53,14 @@ are operating points of the whole channel at the three corners in both ranges
        0.27 uA from the PTAT core, so its gate line stays up during the
        stepping. The pseudo-resistor then only grows stronger when the
        filtered node is pulled below VREF, and the point converges.
+   * - With the preamplifier drawn and extracted, the noise bench's
+       operating point at typical failed once more, and a plain op deck
+       on the same netlist converged. The first plain Newton attempt, which
+       fails on this circuit, leaves the devices' limiting state behind, and
+       the gmin stepping that follows it failed too.
+     - noopiter in [spice] options: ngspice goes straight to gmin stepping.
+       That case converged, and so did the recovery sample above with itl2
+       back at 1000. gminfactor=2 also mended both.
    * - rshunt=1e12 put 1 pS on every node. On the servo's 60 pA nodes, and
        on the MIM and device internal nodes beside them, that shifted the
        servo by 2 to 7 mV and the VREF filter node by 2 to 5 mV.
