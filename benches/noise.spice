@@ -38,11 +38,6 @@ Iq 0 in dc 0 ac 1 pwl(0 0 10u 0 10.005u 0.5u 10.020u 0.5u 10.025u 0)
 save in out vref xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
 
 * guards in the constant plot
-let op_in = 0
-let op_pre = 0
-let op_vg = 0
-let op_sint = 0
-let op_vrf = 0
 let t_end = -1
 let noise_rms = -1
 let enc_e = -1
@@ -62,23 +57,6 @@ let n_total_b = -1
 foreach range 1 0
   alterparam range_select = $range
   reset
-
-  * ---------------------------------------------------------------- operating point
-  op
-  let off_in = abs(v(in) - v(vref))
-  let off_pre = abs(v(xdut.pre) - v(in))
-  let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
-  let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
-  * the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
-  if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
-    echo "noise: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
-    quit 1
-  end
-  let op_in = v(in)
-  let op_pre = v(xdut.pre)
-  let op_vg = v(xdut.vg)
-  let op_sint = v(xdut.xrst.sint)
-  let op_vrf = v(xdut.xpre.vrf)
 
   * ---------------------------------------------------------------- noise
   noise v(out) iq dec 20 1k 100meg 1000
@@ -108,10 +86,16 @@ foreach range 1 0
     echo "noise: transient stopped at $&t_end s"
     quit 1
   end
-  let start_off = abs(v(in)[0] - op_in) + abs(v(xdut.pre)[0] - op_pre) + abs(v(xdut.vg)[0] - op_vg)
-  let start_off = start_off + abs(v(xdut.xrst.sint)[0] - op_sint) + abs(v(xdut.xpre.vrf)[0] - op_vrf)
-  if start_off gt 1e-3
-    echo "noise: transient starts $&start_off V away from the checked operating point"
+  * The transient's first point is the operating point, which the noise
+  * analysis computed the same way from the same circuit; the slow nodes are
+  * checked there, which saves an op analysis of their own.
+  let off_in = abs(v(in)[0] - v(vref)[0])
+  let off_pre = abs(v(xdut.pre)[0] - v(in)[0])
+  let off_vg = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
+  let off_vrf = abs(v(xdut.xpre.vrf)[0] - v(vref)[0])
+  * the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
+  if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
+    echo "noise: slow node off at the first transient point, its operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
     quit 1
   end
   let base = -1

@@ -47,38 +47,7 @@ save vdd in_a out_a vref_a disc_lo_a disc_hi_a xdut_a.pre xdut_a.vg xdut_a.xrst.
 save in_b out_b vref_b disc_lo_b disc_hi_b xdut_b.pre xdut_b.vg xdut_b.xrst.vgref xdut_b.xrst.sint xdut_b.xpre.vrf
 
 * guards in the constant plot
-compose start values 0 0 0 0 0 0 0 0 0 0
 let t_end = -1
-
-* ---------------------------------------------------------------- operating point
-op
-let off_in = abs(v(in_a) - v(vref_a))
-let off_pre = abs(v(xdut_a.pre) - v(in_a))
-let off_vg = abs(v(xdut_a.vg) - v(xdut_a.xrst.vgref))
-let off_vrf = abs(v(xdut_a.xpre.vrf) - v(vref_a))
-* the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
-if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
-  echo "supply_step: slow node of range A off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
-  quit 1
-end
-let off_in = abs(v(in_b) - v(vref_b))
-let off_pre = abs(v(xdut_b.pre) - v(in_b))
-let off_vg = abs(v(xdut_b.vg) - v(xdut_b.xrst.vgref))
-let off_vrf = abs(v(xdut_b.xpre.vrf) - v(vref_b))
-if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
-  echo "supply_step: slow node of range B off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
-  quit 1
-end
-let start[0] = v(in_a)
-let start[1] = v(xdut_a.pre)
-let start[2] = v(xdut_a.vg)
-let start[3] = v(xdut_a.xrst.sint)
-let start[4] = v(xdut_a.xpre.vrf)
-let start[5] = v(in_b)
-let start[6] = v(xdut_b.pre)
-let start[7] = v(xdut_b.vg)
-let start[8] = v(xdut_b.xrst.sint)
-let start[9] = v(xdut_b.xpre.vrf)
 
 * ---------------------------------------------------------------- steps
 tran 20n 420u 0 50n
@@ -87,12 +56,23 @@ if t_end lt 420e-6 * 0.999
   echo "supply_step: transient stopped at $&t_end s"
   quit 1
 end
-let start_off = abs(v(in_a)[0] - start[0]) + abs(v(xdut_a.pre)[0] - start[1]) + abs(v(xdut_a.vg)[0] - start[2])
-let start_off = start_off + abs(v(xdut_a.xrst.sint)[0] - start[3]) + abs(v(xdut_a.xpre.vrf)[0] - start[4])
-let start_off = start_off + abs(v(in_b)[0] - start[5]) + abs(v(xdut_b.pre)[0] - start[6]) + abs(v(xdut_b.vg)[0] - start[7])
-let start_off = start_off + abs(v(xdut_b.xrst.sint)[0] - start[8]) + abs(v(xdut_b.xpre.vrf)[0] - start[9])
-if start_off gt 1e-3
-  echo "supply_step: transient starts $&start_off V away from the checked operating point"
+* The transient's first point is its operating point; the slow nodes are
+* checked there, which saves an op analysis of their own.
+let off_in = abs(v(in_a)[0] - v(vref_a)[0])
+let off_pre = abs(v(xdut_a.pre)[0] - v(in_a)[0])
+let off_vg = abs(v(xdut_a.vg)[0] - v(xdut_a.xrst.vgref)[0])
+let off_vrf = abs(v(xdut_a.xpre.vrf)[0] - v(vref_a)[0])
+* the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
+if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
+  echo "supply_step: slow node of range A off at the first transient point, its operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
+  quit 1
+end
+let off_in = abs(v(in_b)[0] - v(vref_b)[0])
+let off_pre = abs(v(xdut_b.pre)[0] - v(in_b)[0])
+let off_vg = abs(v(xdut_b.vg)[0] - v(xdut_b.xrst.vgref)[0])
+let off_vrf = abs(v(xdut_b.xpre.vrf)[0] - v(vref_b)[0])
+if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
+  echo "supply_step: slow node of range B off at the first transient point, its operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
   quit 1
 end
 

@@ -6,9 +6,14 @@ discriminator threshold error over mismatch
 * first pass, at the nominal charges, gives the sample's own gain and the
 * predicted firing charges. A secant search on the peak of each comparator
 * output, less VDD/2, then runs from the prediction for at most seven
-* transients in all. Until a bracket is found a step is at most 3 fC, doubled
+* transients in all. Until a bracket is found a step is at most 2 fC, doubled
 * after each pass, because the comparator output is nearly a step in charge
 * and a secant across one side of it can jump far (seen as a 6800 fC error).
+* With 3 fC a bracket took two more halvings to reach 0.5 fC; with 1 fC an
+* error of 5.7 fC (a stand-in case) took more than the seven passes.
+* The operating point is checked on the first transient's first point, which
+* is that operating point: an op analysis of its own cost as much again as
+* a whole pass (11 s of the 12 s a pass takes at typical).
 * Inside the bracket a secant step that leaves it becomes the bracket's middle.
 .include circuits/docafe.spice
 .include benches/detector.spice
@@ -71,26 +76,11 @@ let span_lo = 1.054 - 0.9
 let span_hi = 1.964 - 0.9
 let pass = 0
 * largest step before a bracket is found, doubled after each pass
-let step_cap = 3
+let step_cap = 2
 
 * ---------------------------------------------------------------- operating point
-* The charges start after 2 us, so every pass starts from this point.
-op
-let off_in = abs(v(in) - v(vref))
-let off_pre = abs(v(xdut.pre) - v(in))
-let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
-let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
-* the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
-if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
-  echo "threshold: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
-  quit 1
-end
-let op_in = v(in)
-let op_pre = v(xdut.pre)
-let op_vg = v(xdut.vg)
-let op_sint = v(xdut.xrst.sint)
-let op_vrf = v(xdut.xpre.vrf)
-
+* The charges start after 2 us, so every pass starts from the same point,
+* which the first transient's first point gives.
 while pass lt 7
   * ---------------------------------------------------------------- transient
   tran 20n 26u 0 50n
@@ -98,6 +88,22 @@ while pass lt 7
   if t_end lt 26e-6 * 0.999
     echo "threshold: transient stopped at $&t_end s"
     quit 1
+  end
+  if pass = 0
+    let off_in = abs(v(in)[0] - v(vref)[0])
+    let off_pre = abs(v(xdut.pre)[0] - v(in)[0])
+    let off_vg = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
+    let off_vrf = abs(v(xdut.xpre.vrf)[0] - v(vref)[0])
+    * the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
+    if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
+      echo "threshold: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
+      quit 1
+    end
+    let op_in = v(in)[0]
+    let op_pre = v(xdut.pre)[0]
+    let op_vg = v(xdut.vg)[0]
+    let op_sint = v(xdut.xrst.sint)[0]
+    let op_vrf = v(xdut.xpre.vrf)[0]
   end
   let start_off = abs(v(in)[0] - op_in) + abs(v(xdut.pre)[0] - op_pre) + abs(v(xdut.vg)[0] - op_vg)
   let start_off = start_off + abs(v(xdut.xrst.sint)[0] - op_sint) + abs(v(xdut.xpre.vrf)[0] - op_vrf)

@@ -26,8 +26,10 @@ at one corner without mismatch (tools/run_deck.sh).
      - Breaks gain_ratio
      - NMOS source follower drives PRE inside the loop (preamp.spice).
      - preamp_loop (open_loop_db with the shaper as load): 73.6 to 74.9 dB
-       over corners. ratio: 9.50 to 9.65 over corners and samples, met with
-       no margin at fast.
+       over corners in the first channel, 84.8 to 88.4 dB now, crossings
+       included (D2). ratio over corners and samples: 9.50 to 9.65 then,
+       9.96 to 10.17 on the schematic now; drawn_gain_ratio on the extracted
+       core 9.69 to 9.77.
    * - R2
      - 1 nA through the range B reset lifts the range B baseline by about
        95 mV, so no fixed decision holds for a 30 fC event.
@@ -49,14 +51,22 @@ at one corner without mismatch (tools/run_deck.sh).
        the cause. The range B constant is the longer one, as a fixed stray
        from IN to PRE added to its 0.2 pF would make it (review case S2).
        It was 9.2 % at typical before the servo pair's wells left its tail
-       (doc/notes/gain_ratio.rst). Listed in pending (review_r3).
+       (doc/notes/gain_ratio.rst). With the D2 fix (85 to 88 dB, IN-to-PRE
+       stray cut to 2.4 to 2.8 fF) and the doubled decay constant (D1), the
+       single runs at the four crossings gave 0.50 to 2.2 %, the widest at
+       fast and hot with 2.7 V (doc/notes/crossings.rst); reset_block at the
+       locked corners prints tau_spread_1na_pct (README).
    * - R4
      - At 2.7 V with low-corner MIM the range B full scale needs OUT near
        2.5 V; fast-and-hot bias currents double a Vdsat.
      - Risk at the crossings
      - Servo removes the baseline term; gain stage linear to VDD - 0.2 V.
-     - Crossing runs of transfer and recovery: not run yet (pending:
-       crossings).
+     - Crossing runs of every block's shortest bench at four crossings
+       (doc/notes/crossings.rst): transfer INL 0.25 to 0.81 %, gain 3.10 to
+       3.94 mV/fC, recovery at most 0.70 %, every block working. The
+       channel's fixed thresholds miss one decision at fast MOS with
+       worst-case passives (gain 3.10 mV/fC against the 3.117 that the
+       341.3 fC event needs); listed in pending (crossings).
    * - R5
      - A 1 us nominal peaking time leaves a 3 % tail at 10 us at the slow
        corner.
@@ -69,10 +79,9 @@ at one corner without mismatch (tools/run_deck.sh).
      - At a 70 dB floor and fast-corner peaking the ratio errors add to 5.2 %.
      - Risk to gain_ratio
      - 80 dB target, range A compensation switched in, budget at fast.
-     - preamp_loop at every corner: 73.6 to 74.9 dB, below the 80 dB target
-       (the row's floor of 70 dB is met); ratio with samples at every corner:
-       9.50 at fast, at its limit. A longer cascode gave 81 dB but left the
-       operating point to ngspice's transient fallback (doc/notes/gain_ratio.rst).
+     - preamp_loop at every corner: 73.6 to 74.9 dB in the first channel;
+       84.8 to 88.4 dB now over corners and crossings, above the 80 dB
+       target, with the operating point reached by gmin stepping (D2, D5).
    * - R7
      - Bisection needs about 20 transients a threshold sample.
      - Risk to CI time
@@ -85,15 +94,17 @@ at one corner without mismatch (tools/run_deck.sh).
      - Unused reset units tied to VREF and a MOhm VREF filter add 330 and
        620 e-.
      - Risk to enc_b_typical
-     - Unused units off with gates at VDD. The VREF pseudo-resistor filter
-       is not built (doc/notes/operating_point.rst).
+     - Unused units off, gates parked on VREF (range_switch.rst, section 4).
+       The VREF pseudo-resistor filter is built (D6).
      - noise, range B contributions at typical, 27 C (single run, e- rms):
        detector 96, input pair 292, folded-cascode sinks 183, range B reset
        units 94, unused reset units 1.2, servo sink 91, cancellation units 21,
        bias core 507, the bench's 1 kOhm VREF source 261, rest 352; total
        772. The unused units are harmless as planned. Two contributions the
        plan did not list dominate: the bias core's current noise and the
-       VREF source resistance, which the missing VREF filter would remove.
+       VREF source resistance. With the VREF filter and the filtered tail
+       gate (D6) the same bench gives 416 e- in all, bias core 31 e-, VREF
+       pin 50 e-, unused units 0.5 e-.
 
 2. Cases from the second review (S1 to S4)
 ==========================================
@@ -110,32 +121,198 @@ at one corner without mismatch (tools/run_deck.sh).
      - Range B recovery depends on two Mf units matching 50 Mz units, and
        the recovery rows carry no mismatch samples.
      - Breaks recovery_b on real parts
-     - Not run. The unit groups are one kit device each with m= (the
-       operating point needs it, doc/notes/operating_point.rst), so a group
-       is one mismatch draw and a sampled recovery row would not show the
-       case as planned. Listed in pending (review_s1).
+     - Run (D4). The kit's hv MOS subcircuits divide the sigma of delvto and
+       factuo by sqrt(m w l), so a group written with m= is one draw with the
+       sigma of the group's total current, which is what the case needs. The
+       rows recovery_a_samples and recovery_b_samples hold 10 samples at
+       every corner; units of 1.2 by 48 um (57.6 um2, P4) brought the worst
+       slow sample from 1.21 % to 0.74 % (single runs of the 10 slow
+       samples; the whole run's figures are in the README).
    * - S2
      - A few fF from IN to PRE lower the gain ratio, and the extracted core
        is never held to it.
      - Breaks gain_ratio after layout
-     - Partly fixed: the servo pair's wells moved to VDD and the reset gate
-       line is decoupled, which took the ratio from 8.9 to 9.5 to 9.65
-       (doc/notes/gain_ratio.rst). The stray budget and the ratio run with
-       the extracted core come with the layout. Listed in pending
-       (review_s2).
+     - Fixed (D2). preamp_block prints the stray that each range's effective
+       feedback capacitance implies: 2.4 to 2.8 fF on the schematic over
+       corners and crossings. The drawn core adds 0.73 fF from IN to PRE
+       and nothing measurable from IN to the folded-cascode output
+       (doc/notes/layout.rst). drawn_gain_ratio on the extracted core:
+       9.69 to 9.77 over corners and 30 samples; gain_ratio in docafe.toml
+       runs on the extracted core as well.
    * - S3
      - An offset between IN and PRE leaves the baseline wrong long after a
        change to range B.
      - Breaks main rows with offsets
-     - Not run: the range change in both directions with offsets and VTH_LO
-       at VREF + 50 mV needs a bench of its own, and the blanking it sets
-       belongs to the event logic, whose pending entry carries the rule.
-       Listed in pending (review_s3).
+     - Not run as a bench of its own. The channel bench changes range after
+       PRE has recovered and prints baseline_b_mv (-8 to -15 mV at the
+       crossings, against VTH_LO at VREF + 154 mV); a change made 60 us
+       after a 341 fC event at slow saturated the preamplifier for
+       milliseconds (range_switch.rst, section 4). The rule that RANGE_B
+       changes only when the channel is idle, and the blanking after it,
+       belong to the event logic. Listed in pending (review_s3).
    * - S4
      - The servo's undershoot after a full-scale pulse is missing from the
        recovery budget.
      - Risk to recovery rows
-     - Partly handled: the recovery bench searches from 10 us to 300 us after
-       each pulse, so an undershoot in that window counts (residual_b at most
-       0.41 %). The servo crossover is not measured, and preamp_loop does not
-       measure the servo loop. Listed in pending (review_s4).
+     - Fixed (D8). The recovery bench searches 10 us to 300 us after each
+       pulse, so an undershoot counts; preamp_loop prints the servo loop's
+       crossover and margin in range B, and its pm_deg is the worst of the
+       three loops. Servo crossover 81 to 106 Hz and margin 87 to 89 degrees
+       at the four crossings (doc/notes/crossings.rst).
+
+3. Findings on the first channel (D1 to D8)
+===========================================
+
+The review of the first channel reran its benches and a clean-clone CI.
+Figures in the last column are from single runs on the schematic
+(tools/run_deck.sh, one corner, no mismatch) unless they name the whole run
+or the extracted core; the README's table holds the whole run's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it printed
+   * - D1
+     - Linearity at slow: 1.27 % FS; range A compresses in the first 100 ns
+       and the reset units' wells on PRE are forward-biased by a full-scale
+       step, which lowers their threshold.
+     - Breaks linearity
+     - Wells of every reset, cancellation and replica unit on the VREF pin,
+       range A gates parked on VREF in range B, and the decay constant
+       doubled (replica current halved to 1.25 nA), since a weak-inversion
+       unit saturates and the resulting expansion grows with peaking time
+       over decay constant (doc/notes/linearity.rst, section 5).
+     - transfer inl_pct: 0.25 % at slow, 0.49 % at typical, 0.86 % at fast
+       on the schematic; 0.83 % at fast on the extracted core; 0.25 to
+       0.81 % at the crossings.
+   * - D2
+     - Gain ratio 9.50 at fast sample 7, with 73.6 to 74.9 dB of open-loop
+       gain and about 10 fF from IN to PRE.
+     - Breaks gain_ratio after layout
+     - Cascodes re-sized for headroom at 2.7 V (the fast, hot, low-supply
+       crossing had 62 dB), IN-to-PRE stray cut: clamps between IN and PRE
+       removed, wells off PRE (D1), estimated wire loads replaced by the
+       drawn core's extraction.
+     - preamp_loop: 84.8 to 88.4 dB. preamp_block stray_ff 2.4 to 2.8 fF
+       (budget 3). ratio 9.96 to 10.17 on the schematic over corners and
+       samples; drawn_gain_ratio 9.69 to 9.77 on the extracted core.
+   * - D3
+     - The threshold rows had no figure: fast sample 5 stopped with
+       'timestep too small' on VREF, and sign-off voids a run with any
+       ngspice error.
+     - Breaks both threshold rows
+     - The stop was not isolated to one cause. The node it named carried
+       the preamplifier's reference input behind only the bench's 1 kOhm;
+       that input now sits behind the VREF filter (D6), the wells that later
+       coupled PRE into the pin no longer reach it (range_switch.rst,
+       section 4), operating points come from gmin stepping with itl2 = 1000
+       and noopiter (D5), and the bench runs each transient once and
+       retries nothing, so any stop voids the row in sight.
+     - threshold at every corner over 30 samples in the whole run (README).
+       At typical without mismatch: error_lo_fc 0.69, error_hi_fc 1.25.
+   * - D4
+     - Recovery under mismatch: residual_b 1.10 to 1.21 % in three slow
+       samples, residual_a 1.06 % in one.
+     - Breaks recovery_a_samples and recovery_b_samples
+     - Reset and cancellation units of 1.2 by 48 um (P4), one kit device with
+       m= per group (S1).
+     - recovery with 10 samples at slow: 0.65 to 0.74 %. Rows
+       recovery_a_samples and recovery_b_samples at every corner in the
+       whole run.
+   * - D5
+     - About 150 operating points came from ngspice's transient fallback,
+       and a power-up left the servo integrator at 0.13 to 0.17 V after
+       20 ms, with DISC_LO firing at slow.
+     - Breaks every row through wrong operating points; channel_startup
+     - itl2 = 1000, noopiter and rshunt = 1e14 in [spice]
+       (doc/notes/operating_point.rst); every bench checks IN, PRE, the gate
+       line and the VREF filter node at its operating point. SETTLE input
+       (P2) raises the servo's transconductance and shorts the VREF filter.
+     - channel_startup row: 42.4 ms at fast (extracted core,
+       `signoff sim`), range A the later, set by the servo integrator once
+       SETTLE falls at 15 ms. No operating point of the whole run comes from
+       the fallback: a bench stops on any slow node off.
+   * - D6
+     - Noise 772 e- at typical: bias core 507 e-, VREF source 261 e-.
+     - Misses enc_b_typical (600 e-)
+     - VREF filter with its own bias (P3), tail gate of the input pair behind
+       1 MOhm and 5 pF (doc/notes/noise.rst). GOhm nodes sized so that 1 pS
+       moves them under 1 mV (filter: 0.98 mV at slow).
+     - noise at typical: 416 e- (bias core 31, VREF pin 50, rhigh of the
+       shaper printed by name as enc_r1_e); 366 e- at slow, 472 e- at the
+       worst temperature in the whole run (README).
+   * - D7
+     - A 0.3 V supply step moved OUT by 330 to 376 mV in range B and fired
+       DISC_LO at every corner.
+     - Breaks supply_step
+     - Servo input pair NMOS with bodies on VSS (P1): IN has no well to VDD;
+       tail of the input pair filtered to VDD.
+     - supply_step: no false pulse at any corner or crossing; range B
+       excursion 14 to 45 mV against the 50 mV threshold (44.5 mV at fast,
+       the least margin), range A 3 to 6 mV. Extracted IN to VDD: below
+       0.01 fF.
+   * - D8
+     - preamp_loop did not measure the servo loop, and its pm_deg was not
+       the worst of the three loops.
+     - Breaks preamp_phase_margin as written
+     - preamp_loop prints servo_crossover_hz and servo_pm_deg and takes the
+       worst margin of main loop A, main loop B and the servo.
+     - Servo crossover 81 to 106 Hz (below 200 Hz), margin 87 to 89 degrees;
+       main loops 65 to 77 degrees.
+
+4. Findings of the second reading of the plan (P1 to P5)
+========================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it printed
+   * - P1
+     - The servo's PMOS input on IN had its well on VDD, about 28 fF from IN
+       to VDD.
+     - Breaks supply_step in range B
+     - Servo pair NMOS (0.5 by 40 um, bodies on VSS); IN has no junction to
+       VDD.
+     - supply_step, as D7. The extracted core has less than 0.01 fF from
+       IN to VDD (budget 3 fF).
+   * - P2
+     - At power-up the servo slews at about 2 mV/ms and no sizing meets
+       50 ms with the crossover below 200 Hz.
+     - Breaks channel_startup
+     - SETTLE input: 3.75 nA more servo tail (about 30 times) and the VREF
+       filter shorted through 100 kOhm while it is high; the benches drive it
+       as a pin for 15 ms after power-up and 40 us after a range change.
+     - channel_startup: 36.7 ms at typical, 42.4 ms at fast (range A, set by
+       the servo integrator after SETTLE falls); range B 17.4 ms at fast.
+   * - P3
+     - A VREF filter built of reset units follows their decay constant: 2.6
+       GOhm at slow, 0.4 GOhm at fast.
+     - Breaks channel_startup and noise
+     - Filter pseudo-resistor (NMOS 0.5 by 128 um) with its own replica on
+       0.27 uA of the PTAT core; SETTLE shorts it.
+     - Filter resistance 0.58 GOhm at typical, 1.09 at slow, 0.34 at fast;
+       1 pS moves the node 0.98 mV at slow; the benches check the node
+       within 1 mV of VREF at every operating point.
+   * - P4
+     - Two range B units of 10 um2 have 3.7 % conductance sigma at -40 C.
+     - Breaks recovery_b_samples at slow
+     - Units of 57.6 um2 (1.2 by 48 um), replica re-sized (ten units) for
+       the unit current.
+     - As D4.
+   * - P5
+     - The ratio budget booked 80 dB; each fF from IN to PRE costs 0.5 %.
+     - Breaks gain_ratio after extraction
+     - As D2; layout keeps IN apart from PRE and the folded-cascode output
+       with a grounded shield.
+     - As D2 and S2: 0.73 fF from IN to PRE and the folded-cascode output
+       together in the extracted core, against 1 fF.

@@ -2,11 +2,11 @@
 # test_bench_measurements.py    known-answer runs of the benches' measurements
 # =============================================================================
 # Each test runs a sign-off bench from benches/ in ngspice with the channel
-# replaced by the stand-in of tests/cases/standin_docafe.spice, whose OUT is a
-# known waveform from tests/cases/bench_measurements.toml, and compares what
-# the bench prints with the answer worked out here. Only the transfer, recovery,
-# ratio, power, channel, preamp_loop and startup benches are covered so
-# far.
+# or block replaced by a stand-in of tests/cases/ (standin_docafe.spice and
+# the others that doc/notes/bench_measurements.rst lists), whose outputs are
+# known waveforms or transfers set from tests/cases/bench_measurements.toml,
+# and compares what the bench prints with the answer worked out here. Every
+# bench in benches/ has a case.
 import cmath
 import math
 import os
@@ -52,11 +52,12 @@ def recovery_wave(peak_mv, bumps):
 
 def run_bench(tmp_path, bench, wave_a="0", wave_b="0", supply_ma=0.0, disc_lo=None, disc_hi=None,
               disc_lo_b=None, disc_hi_b=None, standin="standin_docafe.spice", params=None,
-              kit=False, temp=None):
+              kit=False, temp=None, cells=None):
     """Runs benches/BENCH.spice on a stand-in; returns (exit code, figures, output).
 
     The stand-in takes the place of circuits/docafe.spice, or defines the
-    cells of a block bench that includes nothing. With kit, the kit's typical
+    cells of a block bench that includes nothing; cells, a stand-in file,
+    takes the place of every other circuits/ file that the bench includes. With kit, the kit's typical
     models are loaded for the stand-in's or the bench's own kit devices."""
     assert shutil.which("ngspice"), "ngspice is missing"
     text = open(os.path.join(ROOT, "benches", bench + ".spice")).read()
@@ -80,6 +81,10 @@ def run_bench(tmp_path, bench, wave_a="0", wave_b="0", supply_ma=0.0, disc_lo=No
         if line == ".include circuits/docafe.spice":
             deck.append(".include " + os.path.join(CASES, standin))
             deck += waves
+        elif line.startswith(".include circuits/"):
+            assert cells, "the bench includes " + line.split()[1] + " and the test gives no stand-in"
+            if not any(".include " + os.path.join(CASES, cells) == kept for kept in deck):
+                deck.append(".include " + os.path.join(CASES, cells))
         elif line.startswith(".include benches/"):
             deck.append(".include " + os.path.join(ROOT, line.split()[1]))
         else:
@@ -462,6 +467,29 @@ def test_preamp_block_swapped_ranges_fail(tmp_path):
     code, got = run_bench(tmp_path, "preamp_block", standin="standin_preamp.spice",
                           params=preamp_params(CASE["preamp_swapped"]))
     assert code != 0 and "stray_ff" not in got
+
+
+def test_preamp_ratio_known_answer(tmp_path):
+    case = CASE["preamp_ratio_known"]
+    code, got = run_bench(tmp_path, "preamp_ratio", standin="standin_preamp.spice",
+                          params=preamp_params(case), kit=True,
+                          cells="standin_preamp_ratio_cells.spice")
+    a0 = case["a0"]
+    # charge gain at PRE: 1 / (Cf (1 + 1/A0) + Cin / A0), with the 10 pF
+    # detector at IN and, in range B, the range A capacitors to VREF as well
+    gain_a = 1 / (case["cf_a_ff"] * (1 + 1 / a0) + 10e3 / a0)
+    gain_b = 1 / (case["cf_b_ff"] * (1 + 1 / a0) + (10e3 + case["cf_a_ff"] - case["cf_b_ff"]) / a0)
+    assert code == 0
+    assert got["gain_a_mv_fc"] == pytest.approx(1e3 * gain_a, rel=1e-3)
+    assert got["gain_b_mv_fc"] == pytest.approx(1e3 * gain_b, rel=1e-3)
+    assert got["gain_ratio"] == pytest.approx(gain_b / gain_a, rel=1e-3)
+
+
+def test_preamp_ratio_without_gain_fails(tmp_path):
+    code, got = run_bench(tmp_path, "preamp_ratio", standin="standin_preamp.spice",
+                          params=preamp_params(CASE["preamp_ratio_dead"]), kit=True,
+                          cells="standin_preamp_ratio_cells.spice")
+    assert code != 0 and "gain_ratio" not in got
 
 
 def network_transfer(tmp_path, bench="gain_loop", names=("XCd", "XR1", "XC2", "XR2", "Rpre"),

@@ -50,8 +50,13 @@ steps, and an operating point with larger gmin. Sign-off voids a run whose log
 holds any ngspice error, so a retry never mends a run, and since the solver
 options of signoff/docafe.toml (itl2 = 1000, rshunt = 1e14) ngspice finds the
 channel's operating point by Newton and gmin stepping at every corner. Every
-bench of the channel now runs one plain operating point, checks its slow
-nodes, and runs each transient once at the sign-off tolerances:
+bench of the channel checks the slow nodes at its operating point and runs
+each transient once at the sign-off tolerances. A transient starts from the
+operating point, so the transient benches check its first point rather than
+an op analysis of their own, which cost as much again (ratio at slow: 67 s
+with the op, 38.5 s without; recovery 83 and 64 s; same figures). The
+channel start-up bench, whose transient starts from a supply at 0 V, runs
+an op analysis for the final state:
 
 .. list-table:: Checks on the operating point and the transient
    :header-rows: 1
@@ -60,14 +65,16 @@ nodes, and runs each transient once at the sign-off tolerances:
      - Limit
    * - IN against the VREF pin
      - 5 mV
-   * - PRE against IN (the servo holds PRE on IN)
-     - 5 mV
-   * - reset gate line against its replica
-     - 5 mV
+   * - PRE against IN (the servo holds PRE on IN; its offset reaches
+       10 mV at 4 sigma over mismatch)
+     - 15 mV
+   * - reset gate line against its replica (the gate buffer's offset)
+     - 15 mV
    * - VREF filter node against the VREF pin
      - 1 mV
-   * - first transient point against the checked operating point, summed
-       over IN, PRE, the gate line, the servo integrator and the filter node
+   * - threshold: first point of each later pass against the first pass's,
+       summed over IN, PRE, the gate line, the servo integrator and the
+       filter node
      - 1 mV
    * - last transient point against the end time
      - 0.1 %
@@ -106,9 +113,15 @@ fell on the same side of the threshold, the secant through them was almost
 flat and sent the next charge thousands of fC away (error_hi_fc of 6833 fC
 in one sample), and the seven passes could not come back.
 
-Fix: until a bracket is found a step is at most 3 fC, doubled after each
-pass, and always toward the threshold. Inside a bracket a secant step that
-leaves it becomes the bracket's middle.
+Fix: until a bracket is found a step is at most 2 fC (3 fC at first),
+doubled after each pass, and always toward the threshold. Inside a bracket a
+secant step that leaves it becomes the bracket's middle, and the search
+stops once both brackets are within 0.5 fC. The operating point is checked
+on the first transient's first point rather than in an op analysis of its
+own, which cost as much as a pass. At typical a sample took 79 s in six
+transients and a separate op with 3 fC steps, and 68 s in five transients
+with neither, the same firing charges to within the 0.5 fC bracket (single runs,
+schematic).
 
 7. Measurements without known-answer tests
 ==========================================
@@ -145,6 +158,10 @@ test. The stand-ins in tests/cases/ are listed in the table below.
    * - standin_preamp.spice, standin_reset_block.spice
      - preamp_block, reset_block
      - set gain, feedback capacitors and reset resistors
+   * - standin_preamp.spice with standin_preamp_ratio_cells.spice
+     - preamp_ratio
+     - set gain and feedback capacitors; the reset sinks the leakage and
+       holds PRE through 100 GOhm, the bias lines are resistors
    * - standin_gain_stage.spice
      - gain_loop, gain_ota_block
      - two-pole gain; the network's transfer comes from the test's own AC
@@ -163,7 +180,8 @@ loop gain or no servo, settling where either supply ramp or the PTAT outputs
 are the worse and a bias that never starts, a channel start-up where either
 range is the later and one that never settles, supply steps with and without
 comparator pulses in either range, threshold offsets of both signs on both
-comparators and one that never fires, feedback capacitors right and swapped,
+comparators and one that never fires, feedback capacitors right and swapped, a preamplifier with a known charge
+gain in each range and one with none,
 decay constants with either range the slower and one that never decays, and
 comparators that fire, fire late or never switch.
 

@@ -355,3 +355,20 @@ core_ua = 3.0
 scale = 0.0
 line_pct = 2.0
 core_ua = 3.0
+
+# Preamp ratio: 2 pF and 0.2 pF of feedback, A0 only 1000, so the loop-gain
+# terms move the ratio to 9.49 and a swapped or unscaled range shows
+[preamp_ratio_known]
+a0 = 1e3
+cf_a_ff = 2000.0
+cf_b_ff = 200.0
+supply_ua = 480.0
+swap = 0
+
+# the preamp has no gain: PRE does not move, and the bench must fail
+[preamp_ratio_dead]
+a0 = 0.0
+cf_a_ff = 2000.0
+cf_b_ff = 200.0
+supply_ua = 480.0
+swap = 0
