@@ -32,14 +32,6 @@ Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
 Rhi   hi_s   vth_hi 1k
 
-* ---- solver
-* At the sign-off tolerances the power-up transient at slow stopped with
-* 'timestep too small' on VREF at 41 us, a smooth point, where a run of the
-* same deck ending at 42 us went through. A tenth of the default relative
-* tolerance, which the kit's MOS models are known to need in such stops,
-* carried it through.
-.option reltol=1e-4
-
 * ---- channel and loads
 Xdet  in detector
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
@@ -85,9 +77,19 @@ foreach range 0 1
   * Steps of at most 10 us. With 100 us the range B channel at slow stopped
   * with 'timestep too small' on VREF at 4.4 ms, where its preamp leaves the
   * rail once the servo takes the leakage off the reset units.
-  tran 1u 50m 0 10u
+  * Range A runs 50 ms, range B 30 ms: range B settles 15 to 18 ms after the
+  * ramp, and its transient costs four times range A's a millisecond (13.6
+  * Newton iterations a time point against 2.8 at fast), so the shorter run
+  * still shows it in its band for 12 ms.
+  if $range gt 0
+    tran 1u 30m 0 10u
+    let t_stop = 30e-3
+  else
+    tran 1u 50m 0 10u
+    let t_stop = 50e-3
+  end
   let t_end = time[length(time) - 1]
-  if t_end lt 50e-3 * 0.999
+  if t_end lt t_stop * 0.999
     echo "channel_startup: transient stopped at $&t_end s"
     quit 1
   end

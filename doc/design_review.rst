@@ -206,13 +206,14 @@ or the extracted core; the README's table holds the whole run's figures.
        'timestep too small' on VREF, and sign-off voids a run with any
        ngspice error.
      - Breaks both threshold rows
-     - The stop was not isolated to one cause. The node it named carried
-       the preamplifier's reference input behind only the bench's 1 kOhm;
-       that input now sits behind the VREF filter (D6), the wells that later
-       coupled PRE into the pin no longer reach it (range_switch.rst,
-       section 4), operating points come from gmin stepping with itl2 = 1000
-       and noopiter (D5), and the bench runs each transient once and
-       retries nothing, so any stop voids the row in sight.
+     - The stop comes where a comparator switches, at the same time on every
+       rerun, and is a convergence failure that more Newton iterations do
+       not mend; no single device was found to cause it. reltol = 1e-4 in
+       the sign-off options ran all ten stopped transients of a whole run
+       through (doc/notes/timestep.rst). The preamplifier's reference input
+       also moved behind the VREF filter (D6), and the bench runs each
+       transient once and retries nothing, so any stop voids the row in
+       sight.
      - threshold at every corner over 30 samples in the whole run (README).
        At typical without mismatch: error_lo_fc 0.69, error_hi_fc 1.25.
    * - D4

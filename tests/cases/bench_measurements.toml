@@ -210,7 +210,7 @@ back_a_ms = 31.0
 back_b_ms = 6.0
 settle_ms = 29.79
 
-# range B never comes back within 2 mV before 50 ms: the bench must fail
+# range B never comes back within 2 mV before its 30 ms run ends: the bench must fail
 [startup_channel_stuck]
 back_a_ms = 11.0
 back_b_ms = 80.0
