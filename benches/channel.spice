@@ -15,9 +15,13 @@ whole channel event sequence, both ranges
 .param t_stop   = 1050u
 
 * ---- pins
+* The pin is decoupled by 100 pF, as a reference pin is: with the 1 kOhm
+* alone, about 1 in 55 event transients stopped with 'timestep too small'
+* on VREF where a comparator switched (doc/notes/timestep.rst).
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
+Cref vref 0 100p
 Vrb   rb_s   0 pwl(0 0 {t_change} 0 {t_change + 10n} {vdd})
 Rrb   rb_s   range_b 1k
 Vset  set_s  0 pwl(0 0 {t_change} 0 {t_change + 10n} {vdd} {t_change + t_settle} {vdd} {t_change + t_settle + 10n} 0)

@@ -32,6 +32,19 @@ Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
 Rhi   hi_s   vth_hi 1k
 
+* ---- solver
+* At the sign-off tolerances the power-up transient at slow stopped with
+* 'timestep too small' on VREF at 41 us, a smooth point, where a run of the
+* same deck ending at 42 us went through. A tenth of the default relative
+* tolerance, which the kit's MOS models are known to need in such stops,
+* carried it through. Set in the sign-off options for every bench, it
+* stopped other benches' first time steps (doc/notes/timestep.rst).
+* Unlike the other benches, this one leaves the VREF pin without its 100 pF:
+* with it, the schematic run at typical stopped at 1.4 ms; without it the
+* schematic run at slow stops at 4.5 ms, and the runs on the extracted core
+* go through at every corner.
+.option reltol=1e-4
+
 * ---- channel and loads
 Xdet  in detector
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe

@@ -15,7 +15,11 @@ charge preamplifier alone: gain, feedback capacitance, supply
 Vdd1   vdd1   0 {vdd}
 Vbias1 bias1  0 {vdd}
 Vref1  vref1s 0 0.9
+* The pin is decoupled by 100 pF, as a reference pin is: with the 1 kOhm
+* alone, about 1 in 55 event transients stopped with 'timestep too small'
+* on VREF where a comparator switched (doc/notes/timestep.rst).
 Rref1  vref1s vref1 1k
+Cref1 vref1 0 100p
 Vset1  set1s  0 0
 Rset1  set1s  settle1 1k
 Vrb1   rb1s   0 {vdd}
@@ -33,6 +37,7 @@ Vac1   drive1 0 dc 0 ac 1
 Vdd2   vdd2   0 {vdd}
 Vref2  vref2s 0 0.9
 Rref2  vref2s vref2 1k
+Cref2 vref2 0 100p
 Vset2  set2s  0 0
 Rset2  set2s  settle2 1k
 Vrb2   rb2s   0 0
@@ -49,6 +54,7 @@ Iq2    0 in2 dc 0 ac 1
 Vdd3   vdd3   0 {vdd}
 Vref3  vref3s 0 0.9
 Rref3  vref3s vref3 1k
+Cref3 vref3 0 100p
 Vset3  set3s  0 0
 Rset3  set3s  settle3 1k
 Vrb3   rb3s   0 {vdd}

@@ -18,7 +18,11 @@ Vhi   hi_s   0 1.964
 
 * ---- range A channel
 Vref_a  vref_as  0 0.9
+* The pin is decoupled by 100 pF, as a reference pin is: with the 1 kOhm
+* alone, about 1 in 55 event transients stopped with 'timestep too small'
+* on VREF where a comparator switched (doc/notes/timestep.rst).
 Rref_a  vref_as  vref_a  1k
+Cref_a vref_a 0 100p
 Rset_a  set_s    settle_a 1k
 Rrb_a   0        range_a_b 1k
 Rlo_a   lo_s     vth_lo_a 1k
@@ -32,6 +36,7 @@ Chi_a   disc_hi_a 0 50f
 * ---- range B channel
 Vref_b  vref_bs  0 0.9
 Rref_b  vref_bs  vref_b  1k
+Cref_b vref_b 0 100p
 Rset_b  set_s    settle_b 1k
 Rrb_b   vdd      range_b_b 1k
 Rlo_b   lo_s     vth_lo_b 1k

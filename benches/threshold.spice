@@ -9,21 +9,25 @@ discriminator threshold error over mismatch
 * transients in all. Until a bracket is found a step is at most 2 fC, doubled
 * after each pass, because the comparator output is nearly a step in charge
 * and a secant across one side of it can jump far (seen as a 6800 fC error).
+* Inside the bracket a secant step that leaves it becomes the bracket's middle.
 * With 3 fC a bracket took two more halvings to reach 0.5 fC; with 1 fC an
 * error of 5.7 fC (a stand-in case) took more than the seven passes.
 * The operating point is checked on the first transient's first point, which
 * is that operating point: an op analysis of its own cost as much again as
 * a whole pass (11 s of the 12 s a pass takes at typical).
-* Inside the bracket a secant step that leaves it becomes the bracket's middle.
 .include circuits/docafe.spice
 .include benches/detector.spice
 .param q_lo = 44
 .param q_hi = 304
 
 * ---- pins
+* The pin is decoupled by 100 pF, as a reference pin is: with the 1 kOhm
+* alone, about 1 in 55 event transients stopped with 'timestep too small'
+* on VREF where a comparator switched (doc/notes/timestep.rst).
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k
+Cref vref 0 100p
 Vset  set_s  0 0
 Rset  set_s  settle 1k
 Vlo   lo_s   0 1.054

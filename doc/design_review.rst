@@ -208,12 +208,12 @@ or the extracted core; the README's table holds the whole run's figures.
      - Breaks both threshold rows
      - The stop comes where a comparator switches, at the same time on every
        rerun, and is a convergence failure that more Newton iterations do
-       not mend; no single device was found to cause it. reltol = 1e-4 in
-       the sign-off options ran all ten stopped transients of a whole run
-       through (doc/notes/timestep.rst). The preamplifier's reference input
-       also moved behind the VREF filter (D6), and the bench runs each
-       transient once and retries nothing, so any stop voids the row in
-       sight.
+       not mend; no single device was found to cause it. Every bench now
+       decouples the VREF pin with 100 pF beside its 1 kOhm source, which
+       ran all ten stopped transients of a whole run through, where tighter
+       tolerances moved the stops to other runs (doc/notes/timestep.rst).
+       The bench runs each transient once and retries nothing, so any stop
+       voids the row in sight.
      - threshold at every corner over 30 samples in the whole run (README).
        At typical without mismatch: error_lo_fc 0.69, error_hi_fc 1.25.
    * - D4

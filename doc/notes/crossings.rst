@@ -44,7 +44,9 @@ The circuits were those of the drawn core (preamplifier with the VREF filter,
 reset units with their wells on VREF, PTAT bias core). Every bench but the
 channel and comparator benches ran in the version before the operating-point
 checks were widened to the servo's offset; the channel bench at X3 and X4 and
-the comparator block bench at all four were run again in the current version.
+the comparator block bench at all four were run again with the widened
+checks. All ran at the default reltol, before the sign-off options took
+1e-4 (timestep.rst), and with a separate op analysis before each transient.
 
 2. Figures
 ==========

@@ -44,23 +44,58 @@ time, 8.28872 us, on every try:
 
 The stop is a convergence failure at one state, not a stiff stretch: more
 Newton iterations do not help, and small changes anywhere move it. No
-device was found whose model breaks there, and the node named is the one
-that every block shares.
+device was found whose model breaks there; the node named is the pin that
+every block shares, driven by the benches through 1 kOhm alone.
 
-3. Fix
+3. Attempts on the ten stopped transients
+=========================================
+
+Each setting was run on the nine threshold samples and ratio sample 5, from
+their sign-off folders with their seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Stopped of ten
+     - Left out because
+   * - reltol = 1e-4 in the sign-off options
+     - 0
+     - in the next whole run, 7 other runs (ratio, noise, recovery) stopped
+       at their first time step with the same message; that run was ended
+   * - gmin = 1e-12 (the ngspice default)
+     - 1 (typical sample 2, pass 4)
+     -
+   * - abstol = 1e-12 (the ngspice default)
+     - 1 (slow sample 8, pass 1)
+     -
+   * - 100 pF from the VREF pin to ground in the benches
+     - 0
+     - kept
+
+4. Fix
 ======
 
-reltol = 1e-4 in the sign-off options of both configurations. All ten
-stopped transients ran through with it (the nine threshold samples rerun
-from their sign-off folders, and ratio sample 5). The channel start-up bench
-had carried the same setting in its deck since its first power-up runs,
-where the supply ramp stopped the same way at slow; the setting now lives
-in the options alone. It costs about a fifth more time a run.
+Every event bench now decouples the VREF pin with 100 pF beside its 1 kOhm
+source, as a reference pin is decoupled on a board or by a pad capacitor.
+The pin's time constant is 100 ns, far below the shaper's 0.8 us, and the
+preamplifier's reference input still sits behind its own 0.6 GOhm filter.
+The channel start-up bench keeps reltol = 1e-4 in its deck, which its
+power-up runs needed, and its pin without the capacitor (section 5).
 
-The hysteresis capacitor and the stiffer VREF source were not kept: the
-first moved the stop to another sample, and the second would only describe
-a different reference. The channel start-up bench still stops at 4.5 ms at
-slow on the schematic netlists with these options (tools/run_deck.sh), where
-the run on the extracted core, which sign-off makes, goes through; the stop
-stays a risk that any change to the netlists can bring back, and every bench
+The stop is not understood at the device level, so it stays a risk: any
+change to the netlists can move it onto another sample, and every bench
 fails plainly when it happens.
+
+5. The channel start-up bench
+=============================
+
+The power-up transient stopped the same way at slow in its first runs, at
+41 us, and has carried reltol = 1e-4 in its deck since. With that setting
+and the 1 kOhm pin alone it still stopped at 4.5 ms at slow on the
+schematic netlists (tools/run_deck.sh), while the run on the extracted core,
+which sign-off makes, went through. With the 100 pF on the pin the
+schematic run at slow went through and the one at typical stopped at
+1.4 ms. This bench therefore keeps the pin without the capacitor, as in the
+whole run where it passed at every corner on the extracted core; it is the
+bench most exposed to the stop.
