@@ -206,16 +206,18 @@ or the extracted core; the README's table holds the whole run's figures.
        'timestep too small' on VREF, and sign-off voids a run with any
        ngspice error.
      - Breaks both threshold rows
-     - The stop comes where a comparator switches, at the same time on every
-       rerun, and is a convergence failure that more Newton iterations do
-       not mend; no single device was found to cause it. Every bench now
-       decouples the VREF pin with 100 pF beside its 1 kOhm source, which
-       ran all ten stopped transients of a whole run through, where tighter
-       tolerances moved the stops to other runs (doc/notes/timestep.rst).
-       The bench runs each transient once and retries nothing, so any stop
-       voids the row in sight.
-     - threshold at every corner over 30 samples in the whole run (README).
-       At typical without mismatch: error_lo_fc 0.69, error_hi_fc 1.25.
+     - Open. The stop comes where a comparator switches, at the same time on
+       every rerun, and Newton fails at every step size; no single device
+       was found to cause it. reltol = 1e-4 and 100 pF at the VREF pin each
+       ran the ten stopped transients of the run before through, gmin and
+       abstol at their defaults all but one; reltol stopped other runs at
+       their first step, and the whole run with the pin capacitor, which is
+       kept, still stopped 6 of about 550 transients
+       (doc/notes/timestep.rst).
+     - The rows that the stopped runs feed stay in signoff/pending with the
+       figures of the runs that went through: threshold_lo -2.05 to
+       3.65 fC and threshold_hi -1.50 to 4.56 fC (mean +-3 sigma of each
+       corner, 85 of 90 runs), recovery samples at most 0.734 % (29 of 30).
    * - D4
      - Recovery under mismatch: residual_b 1.10 to 1.21 % in three slow
        samples, residual_a 1.06 % in one.
@@ -244,19 +246,22 @@ or the extracted core; the README's table holds the whole run's figures.
      - VREF filter with its own bias (P3), tail gate of the input pair behind
        1 MOhm and 5 pF (doc/notes/noise.rst). GOhm nodes sized so that 1 pS
        moves them under 1 mV (filter: 0.98 mV at slow).
-     - noise at typical: 416 e- (bias core 31, VREF pin 50, rhigh of the
-       shaper printed by name as enc_r1_e); 366 e- at slow, 472 e- at the
-       worst temperature in the whole run (README).
+     - noise at typical, single run on the schematic: 416 e- (bias core
+       31, VREF pin 50, rhigh of the shaper printed by name as enc_r1_e, 69
+       e- at slow). Whole run on the extracted core with the pin's 100 pF:
+       393 e- at typical, 340 to 438 e- over corners and temperatures
+       (README).
    * - D7
      - A 0.3 V supply step moved OUT by 330 to 376 mV in range B and fired
        DISC_LO at every corner.
      - Breaks supply_step
      - Servo input pair NMOS with bodies on VSS (P1): IN has no well to VDD;
        tail of the input pair filtered to VDD.
-     - supply_step: no false pulse at any corner or crossing; range B
-       excursion 14 to 45 mV against the 50 mV threshold (44.5 mV at fast,
-       the least margin), range A 3 to 6 mV. Extracted IN to VDD: below
-       0.01 fF.
+     - supply_step: no false pulse at any corner or crossing. Range B
+       excursion against the 50 mV threshold: 14 to 45 mV in single runs on
+       the schematic with the pin's 1 kOhm alone (44.5 mV at fast, the least
+       margin), 19 to 34 mV in the whole run with the pin's 100 pF; range A
+       3 to 6 mV. Extracted IN to VDD: below 0.01 fF.
    * - D8
      - preamp_loop did not measure the servo loop, and its pm_deg was not
        the worst of the three loops.

@@ -71,21 +71,32 @@ their sign-off folders with their seeds:
      -
    * - 100 pF from the VREF pin to ground in the benches
      - 0
-     - kept
+     - kept, but in the next whole run 6 other runs stopped the same way
+       (threshold fast samples 7, 15, 20 and 27, slow sample 21, recovery
+       slow sample 9)
 
-4. Fix
-======
+4. Where it stands
+==================
 
-Every event bench now decouples the VREF pin with 100 pF beside its 1 kOhm
-source, as a reference pin is decoupled on a board or by a pad capacitor.
-The pin's time constant is 100 ns, far below the shaper's 0.8 us, and the
-preamplifier's reference input still sits behind its own 0.6 GOhm filter.
-The channel start-up bench keeps reltol = 1e-4 in its deck, which its
-power-up runs needed, and its pin without the capacitor (section 5).
+Every event bench decouples the VREF pin with 100 pF beside its 1 kOhm
+source, as a reference pin is decoupled on a board or by a pad capacitor;
+the pin's time constant is 100 ns, far below the shaper's 0.8 us. That
+moved the stops rather than removing them: the whole run with it stopped 6
+of about 550 transients against 10 without it. reltol = 1e-4 made the rate
+worse, and gmin and abstol at their defaults, which each left one of the ten
+stopped, were not run whole. None of the four is a fix. The rows those runs feed, threshold_lo,
+threshold_hi, recovery_a_samples and recovery_b_samples, stay in
+signoff/pending with the figures of the runs that went through.
 
-The stop is not understood at the device level, so it stays a risk: any
-change to the netlists can move it onto another sample, and every bench
-fails plainly when it happens.
+What the stops share: each falls where a comparator output switches, the
+trouble node is always VREF, which is the first node of every bench's list
+that no source fixes, and Newton fails at every step size down to 1e-20 s,
+with ten times the iterations as well. That reads as a solution that is
+not finite at that state rather than a stiff stretch, so the next step is
+to stop one such run at its last good time point and evaluate every device
+there, starting with the rhigh units, whose r3_cmc model warns that its
+internal nodes exceed vmax during Newton trials, and the comparator's
+output stage.
 
 5. The channel start-up bench
 =============================

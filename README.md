@@ -32,9 +32,70 @@ The channel is built from six cells, which circuits/docafe.spice connects.
         bias: PTAT beta multiplier with start-up                     VTH_HI ──(-)[ comparator ]──(+)────┘── DISC_HI
 ```
 
+The drawn preamplifier core (`make layout`, snapshot by `make layout_png`):
+
+![drawn preamplifier core](doc/preamp_layout.png)
+
 ## 2. Results
 
-RESULTS_TABLE
+The table gives the figures of the last whole sign-off run on a clean clone,
+`.ci/run` (that is `make check`, which runs `signoff run` on
+signoff/docafe.toml and signoff/preamp.toml), on this machine's 8 cores.
+Every channel row simulates the transistors: the preamplifier core from its
+extracted layout (Magic, capacitances only), and the bias, reset, shaper,
+gain stage and comparators from their schematic netlists, which are not
+drawn yet. No figure comes from a model. Where a row runs at several corners
+or samples, the range over them is given.
+
+| Row | Figure | Value | Corners | Limit | Status |
+|---|---|---|---|---|---|
+| main_typical | channel.errors | 0 | typical | 0 | met |
+| main_corners | channel.errors | 0 (range B baseline -7.2 to -14.9 mV) | all | 0 | met |
+| gain_a | transfer.gain_mv_fc | 3.15 to 3.82 mV/fC | all | 2.8 to 4.2 | met |
+| gain_ratio | ratio.gain_ratio | 10.01 to 10.09 | all, 10 samples each | 9.5 to 10.5 | met |
+| enc_b | noise.enc_e | 340 to 438 e- (393 at typical, 27 C) | all, -40 to 85 C | 1500 | met |
+| enc_b_typical (stretch) | noise.enc_e | 393 e- | typical | 800 | met |
+| linearity | transfer.inl_pct | 0.25 to 0.84 % FS | all | 1 | met |
+| recovery_a | recovery.residual_a_pct | 0.019 to 0.67 % | all | 1 | met |
+| recovery_b | recovery.residual_b_pct | 0.16 to 0.67 % | all | 1 | met |
+| recovery_a_samples | recovery.residual_a_pct | at most 0.733 % in the 29 runs that went through | all, 10 samples each | 1 | open: 1 of 30 runs stopped (signoff/pending) |
+| recovery_b_samples | recovery.residual_b_pct | at most 0.734 % in the 29 runs that went through | all, 10 samples each | 1 | open: as recovery_a_samples |
+| threshold_lo | threshold.error_lo_fc | -2.05 to 3.65 fC (mean +-3 sigma of each corner over the 85 runs that went through, from their logs) | all, 30 samples each | +-10 | open: 5 of 90 runs stopped (signoff/pending) |
+| threshold_hi | threshold.error_hi_fc | -1.50 to 4.56 fC (as threshold_lo) | all, 30 samples each | +-10 | open: as threshold_lo |
+| power | power.power_mw | 2.29 mW | typical | 3.5 | met |
+| preamp_open_loop | preamp_loop.open_loop_db | 84.8 to 88.0 dB | all | 70 | met |
+| preamp_phase_margin | preamp_loop.pm_deg | 67.5 to 74.4 deg (worst of both main loops and the servo; servo crossover 85 to 99 Hz) | all | 45 | met |
+| gain_stage_phase_margin | gain_loop.pm_deg | 70.2 to 77.1 deg | all | 45 | met |
+| bias_startup | startup.settle_us | 0.32 to 2.9 us | all | 50 | met |
+| channel_startup | channel_startup.settle_ms | 24.7 to 42.4 ms (range A the later; range B 16.9 to 17.9 ms) | all | 50 | met |
+| supply_step | supply_step.false_pulses | 0 (baseline excursion 4.1 to 5.3 mV in range A, 19 to 34 mV in range B) | all | 0 | met |
+| drawn_gain_ratio | preamp_ratio.gain_ratio | 9.66 to 9.76 | all, 10 samples each | 9.5 to 10.5 | met (signoff/preamp.toml: DRC, LVS and extraction pass, area 0.152 mm2) |
+| model_agreement, logic, flow | | not built | | | pending |
+
+Rows recovery_*_samples and threshold_* are open because sign-off voids a
+run with any ngspice error, and 6 of about 550 event transients stopped with
+'timestep too small' on VREF where a comparator switched
+(doc/notes/timestep.rst); their values here were worked out from the runs
+that went through, outside sign-off. The verdicts of that run are SIGNOFF
+OPEN for docafe (every item that fails is in signoff/pending) and SIGNOFF
+PASS for preamp.
+
+The whole CI run took 53 minutes: 50 for the docafe spec check (about 550
+ngspice runs, 90 of them threshold samples of about 2 minutes each, and the
+channel start-up runs of up to 13 minutes each at the end), 3 for the drawn
+core's checks and its 30 preamp_ratio samples, and a minute for the build
+and the 92 tests. That is over the 45 minutes aimed at. The benches were
+shortened where it kept their figures (no op analysis apart from the
+transient's own, a larger first step in the threshold search, range B's
+start-up run to 30 ms); the extracted core, with 115 transistors where the
+schematic has 29 instances, makes each channel run two to three times as
+long as on the schematic (ratio at slow 120 s against 67 s, channel start-up
+at fast 16 minutes against 5).
+
+The crossings of process, supply and passives (doc/notes/crossings.rst),
+the design review with its figures (doc/design_review.rst) and the notes on
+each design failure (doc/notes/) come from single runs; each names its
+source.
 
 ## 3. Set-up and use
 
