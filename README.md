@@ -85,7 +85,7 @@ ngspice runs, 90 of them threshold samples of about 2 minutes each, and the
 channel start-up runs of up to 13 minutes each at the end), 3 for the drawn
 core's checks and its 30 preamp_ratio samples, and a minute for the build
 and the 92 tests (the run before, with the same figures, took 53 minutes).
-It sits at the 45 minutes that were the ceiling, over the 30 aimed at. The benches were
+That is 3 minutes over the 45 allowed and 18 over the 30 aimed at. The benches were
 shortened where it kept their figures (no op analysis apart from the
 transient's own, a larger first step in the threshold search, range B's
 start-up run to 30 ms); the extracted core, with 115 transistors where the
