@@ -10,10 +10,7 @@ gain stage loop phase margin at its closed-loop gain
 * ---- supply, bias and reference
 Vdd   vdd   0    {vdd}
 Vref  vrefs 0    0.9
-* The pin is decoupled by 100 pF, as a reference pin is. About 1 in 55
-* event transients stopped with 'timestep too small' on VREF where a
-* comparator switched with the 1 kOhm alone, and 1 in 90 with the
-* capacitor (doc/notes/timestep.rst).
+* VREF pin: 1 kOhm source, 100 pF decoupling (doc/notes/timestep.rst)
 Rref  vrefs vref 1k
 Cref vref 0 100p
 Xbias ib_pre ib_rst ib_flt ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias

@@ -11,10 +11,7 @@ equivalent noise charge in both ranges
 .include benches/detector.spice
 
 * ---- pins
-* The pin is decoupled by 100 pF, as a reference pin is. About 1 in 55
-* event transients stopped with 'timestep too small' on VREF where a
-* comparator switched with the 1 kOhm alone, and 1 in 90 with the
-* capacitor (doc/notes/timestep.rst).
+* VREF pin: 1 kOhm source, 100 pF decoupling (doc/notes/timestep.rst)
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
 Rref  vref_s vref 1k

@@ -15,10 +15,7 @@ charge preamplifier alone: gain, feedback capacitance, supply
 Vdd1   vdd1   0 {vdd}
 Vbias1 bias1  0 {vdd}
 Vref1  vref1s 0 0.9
-* The pin is decoupled by 100 pF, as a reference pin is. About 1 in 55
-* event transients stopped with 'timestep too small' on VREF where a
-* comparator switched with the 1 kOhm alone, and 1 in 90 with the
-* capacitor (doc/notes/timestep.rst).
+* VREF pin: 1 kOhm source, 100 pF decoupling (doc/notes/timestep.rst)
 Rref1  vref1s vref1 1k
 Cref1 vref1 0 100p
 Vset1  set1s  0 0

@@ -22,10 +22,7 @@ charge preamplifier open-loop gain and loop margins
 
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
-* The pin is decoupled by 100 pF, as a reference pin is. About 1 in 55
-* event transients stopped with 'timestep too small' on VREF where a
-* comparator switched with the 1 kOhm alone, and 1 in 90 with the
-* capacitor (doc/notes/timestep.rst).
+* VREF pin: 1 kOhm source, 100 pF decoupling (doc/notes/timestep.rst)
 Rref  vref_s vref 1k
 Cref vref 0 100p
 Vrb   rb_s   0 {range_select * vdd}

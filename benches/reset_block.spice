@@ -10,10 +10,7 @@ reset decay constants, both ranges, 0 and 1 nA
 
 Vdd   vdd    0 {vdd}
 Vref  vref_s 0 0.9
-* The pin is decoupled by 100 pF, as a reference pin is. About 1 in 55
-* event transients stopped with 'timestep too small' on VREF where a
-* comparator switched with the 1 kOhm alone, and 1 in 90 with the
-* capacitor (doc/notes/timestep.rst).
+* VREF pin: 1 kOhm source, 100 pF decoupling (doc/notes/timestep.rst)
 Rref  vref_s vref 1k
 Cref vref 0 100p
 Vrb   range_b 0 {range_select * vdd}

@@ -18,10 +18,7 @@ Vhi   hi_s   0 1.964
 
 * ---- range A channel
 Vref_a  vref_as  0 0.9
-* The pin is decoupled by 100 pF, as a reference pin is. About 1 in 55
-* event transients stopped with 'timestep too small' on VREF where a
-* comparator switched with the 1 kOhm alone, and 1 in 90 with the
-* capacitor (doc/notes/timestep.rst).
+* VREF pin: 1 kOhm source, 100 pF decoupling (doc/notes/timestep.rst)
 Rref_a  vref_as  vref_a  1k
 Cref_a vref_a 0 100p
 Rset_a  set_s    settle_a 1k
