@@ -206,18 +206,21 @@ or the extracted core; the README's table holds the whole run's figures.
        'timestep too small' on VREF, and sign-off voids a run with any
        ngspice error.
      - Breaks both threshold rows
-     - Open. The stop comes where a comparator switches, at the same time on
-       every rerun, and Newton fails at every step size; no single device
-       was found to cause it. reltol = 1e-4 and 100 pF at the VREF pin each
-       ran the ten stopped transients of the run before through, gmin and
-       abstol at their defaults all but one; reltol stopped other runs at
-       their first step, and the whole run with the pin capacitor, which is
-       kept, still stopped 6 of about 550 transients
-       (doc/notes/timestep.rst).
-     - The rows that the stopped runs feed stay in signoff/pending with the
-       figures of the runs that went through: threshold_lo -2.05 to
-       3.65 fC and threshold_hi -1.50 to 4.56 fC (mean +-3 sigma of each
-       corner, 85 of 90 runs), recovery samples at most 0.734 % (29 of 30).
+     - Closed. The stopped solution is not finite (ngspice's debug output
+       prints the first free node, VREF, as nan), and ngspice retries a
+       failed time point from the failed iterate, so one such iterate ends
+       the run. The comparator alone reproduces it: 200 shaped pulses a
+       run stopped 28 of 72 runs, none with the hysteresis off. Its
+       hysteresis loop closed through the 1 ns output edges within one time
+       step; the switches' gates now follow the outputs through 1 MOhm and
+       200 fF (0.2 us), which stopped 1 of 72 such runs
+       (doc/notes/timestep.rst). Hysteresis and delay are unchanged
+       (3.36 mV, 54 ns at typical).
+     - threshold with signoff sim on the extracted core, 30 samples at each
+       corner: 90 of 90 runs went through (3 of 30 at typical had stopped
+       with the old comparator, twice). threshold_lo -1.99 to 3.68 fC and
+       threshold_hi -1.48 to 4.62 fC (mean +-3 sigma); the rows left
+       signoff/pending, and the whole run is in the README.
    * - D4
      - Recovery under mismatch: residual_b 1.10 to 1.21 % in three slow
        samples, residual_a 1.06 % in one.

@@ -73,32 +73,103 @@ their sign-off folders with their seeds:
      - 0
      - kept, but in the next whole run 6 other runs stopped the same way
        (threshold fast samples 7, 15, 20 and 27, slow sample 21, recovery
-       slow sample 9)
+4. Cause
+========
 
-4. Where it stands
-==================
+Four findings, each from a run named here:
 
-Every event bench decouples the VREF pin with 100 pF beside its 1 kOhm
-source, as a reference pin is decoupled on a board or by a pad capacitor;
-the pin's time constant is 100 ns, far below the shaper's 0.8 us. That
-moved the stops rather than removing them: the whole run with it stopped 6
-of about 550 transients against 10 without it. reltol = 1e-4 made the rate
-worse, and gmin and abstol at their defaults, which each left one of the ten
-stopped, were not run whole. None of the four is a fix. The rows those runs feed, threshold_lo,
-threshold_hi, recovery_a_samples and recovery_b_samples, stay in
-signoff/pending with the figures of the runs that went through.
+- The stopped solution is not finite. With ngspice's debug output on
+  (``set ngdebug``), the stopped threshold run (typical sample 5, pass 2,
+  rerun alone from its sign-off folder) and the comparator runs below print
+  "non-convergence, node ... is nan" for the first node of the list that no
+  source fixes: that is why the node named is always VREF in the channel
+  benches (and the bias pin in a comparator alone).
+- ngspice does not recover from one such solution. Read in its source
+  (dctran.c, niiter.c): after a time point fails, the next try starts from
+  the failed Newton iterate, not from the last accepted point, and each
+  time point gets at least 100 Newton iterations whatever itl4 says. One
+  non-finite iterate therefore fails every later try down to 1e-20 s, which
+  is what the logs show, and itl4 = 100 changed nothing.
+- The kit's device models return non-finite values only far outside the
+  supply: op sweeps of one device (outside the project) gave finite
+  currents for the hv MOS up to 1e4 V on a junction and none at 3e4 V, and
+  for rhigh up to 1e7 V and none at 1e8 V. A Newton iterate of that size
+  needs a node that one step can move almost freely.
+- The comparator alone stops the same way. A run of 200 shaped pulses
+  (CR-RC, 0.8 us) through the two comparators of the channel (thresholds at
+  154 mV and 80 mV above the baseline, a third of the pulses within 2 %
+  of the first), 2 ms with steps of at most 50 ns, at typical, fast and
+  slow with 24 mismatch seeds each (decks kept outside the project),
+  stopped in 28 of 72 runs, most 0.3 us or 2.2 to 2.5 us into a pulse, where an
+  output switches. With the hysteresis sink off it stopped in none of 24.
 
-What the stops share: each falls where a comparator output switches, the
-trouble node is always VREF, which is the first node of every bench's list
-that no source fixes, and Newton fails at every step size down to 1e-20 s,
-with ten times the iterations as well. That reads as a solution that is
-not finite at that state rather than a stiff stretch, so the next step is
-to stop one such run at its last good time point and evaluate every device
-there, starting with the rhigh units, whose r3_cmc model warns that its
-internal nodes exceed vmax during Newton trials, and the comparator's
+The hysteresis loop closes through the output inverters, whose edges take
+about 1 ns, so a time step of 10 to 50 ns that spans a decision has to
+find, in one Newton solve, the state in which the sink has moved to the
+other summing node. While both switches are off, the node between them and
+the sink has about 1 fF and no other path. Trials on the comparator alone,
+each over 24 runs unless marked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the comparator
+     - Runs stopped
+   * - none (72 runs)
+     - 28
+   * - sink off (no hysteresis)
+     - 0
+   * - 5 fF or 50 fF on the sink node
+     - 5, 2
+   * - 50 fF on the second stage or on the first inverter's output
+     - 3, 6
+   * - switches 2 by 1 um instead of 0.5 by 0.45 um
+     - 4
+   * - sink as an ideal current source
+     - 14
+   * - one switch gate at a fixed bias
+     - 5
+   * - switch gates driven by current-starved inverters, 50 fF (72 runs)
+     - 49
+   * - switch gates through 10 MOhm and 50 fF (72 runs)
+     - 0
+   * - switch gates through 0.5 or 2 MOhm and 50 fF
+     - 0, 2
+   * - as built: 1 MOhm rhigh and 200 fF MIM (72 runs)
+     - 1
+
+Two trials on the whole channel, before this was found, did not help: the
+threshold bench with steps of at most 10 ns instead of 50 ns stopped in 0,
+0 and 3 of 30 runs at fast, slow and typical, and ngspice's cshunt = 1e-15
+(1 fF on every node) in 3 of 30 at typical.
+
+5. Fix
+======
+
+The hysteresis switches' gates follow the outputs through 1 MOhm of rhigh
+and 200 fF of MIM (circuits/comparator.spice), so the sink changes sides
+about 0.2 us after a decision, over many time steps, and no single step
+holds the whole loop. The decision itself, its delay and the hysteresis are
+those of before: comparator_block at typical gave hysteresis 3.36 mV
+(3.32 before), 5.16 mV at the upper threshold (5.11) and delay 54.0 ns
+(53.5). Hysteresis that engages 0.2 us after the decision is still far
+inside the shaped pulse (peaking time 0.44 to 1.2 us) and its noise
+(0.2 mV rms at OUT against 3 mV of hysteresis).
+
+On the whole channel, the threshold bench through sign-off's sim command
+on the extracted core, 30 samples at each corner, went through in 90 of 90
+runs: threshold_lo within -1.99 to 3.68 fC and threshold_hi within -1.48 to
+4.62 fC (mean +-3 sigma of each corner). The channel start-up bench, rerun
+from the last whole run's folders with the new comparator, went through at
+the three corners with the same figures (range A 24.7, 36.7 and 42.4 ms at
+slow, typical and fast). The whole run's figures are in the README.
+
+The 100 pF at the benches' VREF pin stays: it is how the pin is driven on
+a board, and it did no harm.
+
 output stage.
 
-5. The channel start-up bench
+6. The channel start-up bench
 =============================
 
 The power-up transient stopped the same way at slow in its first runs, at
@@ -110,3 +181,8 @@ schematic run at slow went through and the one at typical stopped at
 1.4 ms. This bench therefore keeps the pin without the capacitor, as in the
 whole run where it passed at every corner on the extracted core; it is the
 bench most exposed to the stop.
+
+With the comparator's lagged hysteresis (section 5), the bench was rerun
+from the last whole run's folders without reltol = 1e-4: at slow and
+typical it stopped at 16.6 and 14.9 us, during the supply ramp, so that
+stop has another cause, and the setting stays in the deck.
