@@ -186,3 +186,20 @@ With the comparator's lagged hysteresis (section 5), the bench was rerun
 from the last whole run's folders without reltol = 1e-4: at slow and
 typical it stopped at 16.6 and 14.9 us, during the supply ramp, so that
 stop has another cause, and the setting stays in the deck.
+
+7. The operating point of supply_step at slow
+=============================================
+
+In the whole run after the fix (section 5), every transient went through,
+but the supply_step bench at slow, which holds two channels in one deck,
+found no operating point: dynamic and true gmin stepping and source
+stepping failed, and range B's channel ended as nan. The run before, with
+the comparator driving its switches directly, had found it. Rerun alone
+from that folder (op only), it failed again with gmin = 1e-12, with
+reltol = 1e-4, with source stepping only, with the two rhigh resistors at
+100 kOhm and with them twice as wide; with the old comparator it went
+through, and with an ideal 1 MOhm resistor in place of each rhigh as well.
+The kit's rhigh model warns, during that stepping, that the shaper's
+resistors' internal nodes exceed its vmax about a thousand times each. The
+row stays in signoff/pending with the figures of typical and fast (no false
+pulse) until the operating point is found at slow.
