@@ -58,27 +58,28 @@ or samples, the range over them is given.
 | linearity | transfer.inl_pct | 0.25 to 0.84 % FS | all | 1 | met |
 | recovery_a | recovery.residual_a_pct | 0.019 to 0.67 % | all | 1 | met |
 | recovery_b | recovery.residual_b_pct | 0.16 to 0.67 % | all | 1 | met |
-| recovery_a_samples | recovery.residual_a_pct | at most 0.733 % in the 29 runs that went through | all, 10 samples each | 1 | open: 1 of 30 runs stopped (signoff/pending) |
-| recovery_b_samples | recovery.residual_b_pct | at most 0.734 % in the 29 runs that went through | all, 10 samples each | 1 | open: as recovery_a_samples |
-| threshold_lo | threshold.error_lo_fc | -2.05 to 3.65 fC (mean +-3 sigma of each corner over the 85 runs that went through, from their logs) | all, 30 samples each | +-10 | open: 5 of 90 runs stopped (signoff/pending) |
-| threshold_hi | threshold.error_hi_fc | -1.50 to 4.56 fC (as threshold_lo) | all, 30 samples each | +-10 | open: as threshold_lo |
+| recovery_a_samples | recovery.residual_a_pct | 0.0046 to 0.733 % | all, 10 samples each | 1 | met |
+| recovery_b_samples | recovery.residual_b_pct | 0.137 to 0.733 % | all, 10 samples each | 1 | met |
+| threshold_lo | threshold.error_lo_fc | -1.99 to 3.68 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
+| threshold_hi | threshold.error_hi_fc | -1.48 to 4.62 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
 | power | power.power_mw | 2.29 mW | typical | 3.5 | met |
 | preamp_open_loop | preamp_loop.open_loop_db | 84.8 to 88.0 dB | all | 70 | met |
 | preamp_phase_margin | preamp_loop.pm_deg | 67.5 to 74.4 deg (worst of both main loops and the servo; servo crossover 85 to 99 Hz) | all | 45 | met |
 | gain_stage_phase_margin | gain_loop.pm_deg | 70.2 to 77.1 deg | all | 45 | met |
 | bias_startup | startup.settle_us | 0.32 to 2.9 us | all | 50 | met |
 | channel_startup | channel_startup.settle_ms | 24.7 to 42.4 ms (range A the later; range B 16.9 to 17.9 ms) | all | 50 | met |
-| supply_step | supply_step.false_pulses | 0 (baseline excursion 4.1 to 5.3 mV in range A, 19 to 34 mV in range B) | all | 0 | met |
+| supply_step | supply_step.false_pulses | 0 at typical and fast (baseline excursion 4.6 and 5.3 mV in range A, 25 and 34 mV in range B) | all | 0 | open: no operating point at slow (signoff/pending) |
 | drawn_gain_ratio | preamp_ratio.gain_ratio | 9.66 to 9.76 | all, 10 samples each | 9.5 to 10.5 | met (signoff/preamp.toml: DRC, LVS and extraction pass, area 0.152 mm2) |
 | model_agreement, logic, flow | | not built | | | pending |
 
-Rows recovery_*_samples and threshold_* are open because sign-off voids a
-run with any ngspice error, and 6 of about 550 event transients stopped with
-'timestep too small' on VREF where a comparator switched
-(doc/notes/timestep.rst); their values here were worked out from the runs
-that went through, outside sign-off. The verdicts of that run are SIGNOFF
-OPEN for docafe (every item that fails is in signoff/pending) and SIGNOFF
-PASS for preamp.
+The threshold and recovery-sample rows are signed off since the comparator's
+hysteresis switches follow its outputs through 1 MOhm and 200 fF: driven
+straight from the outputs, that loop stopped about 1 in 90 event transients
+with a solution that was not finite (doc/notes/timestep.rst). The same change
+left the supply_step bench at slow, which holds two channels in one deck,
+without an operating point; the row is in signoff/pending with the figures
+of typical and fast. The verdicts of that run are SIGNOFF OPEN for docafe
+(every item that fails is in signoff/pending) and SIGNOFF PASS for preamp.
 
 The whole CI run took 48 minutes: 45 for the docafe spec check (185
 ngspice runs, 90 of them threshold samples of about 2 minutes each, and the
