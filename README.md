@@ -81,12 +81,13 @@ without an operating point; the row is in signoff/pending with the figures
 of typical and fast. The verdicts of that run are SIGNOFF OPEN for docafe
 (every item that fails is in signoff/pending) and SIGNOFF PASS for preamp.
 
-The whole CI run took 48 minutes: 45 for the docafe spec check (185
+The whole CI run took 50 minutes: 47 for the docafe spec check (185
 ngspice runs, 90 of them threshold samples of about 2 minutes each, and the
-channel start-up runs of up to 13 minutes each at the end), 3 for the drawn
+channel start-up run at fast, 15 minutes, at the end), 2 for the drawn
 core's checks and its 30 preamp_ratio samples, and a minute for the build
-and the 92 tests (the run before, with the same figures, took 53 minutes).
-That is 3 minutes over the 45 allowed and 18 over the 30 aimed at. The benches were
+and the 92 tests; its first 8 minutes shared the cores with the end of the
+run before, whose spec check took 43 minutes. That is over the 45 allowed
+and the 30 aimed at. The benches were
 shortened where it kept their figures (no op analysis apart from the
 transient's own, a larger first step in the threshold search, range B's
 start-up run to 30 ms); the extracted core, with 115 transistors where the
