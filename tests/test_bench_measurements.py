@@ -353,7 +353,7 @@ def bump_wave(height_mv):
     return pwl([(0.0, BASE_V), (40.0, BASE_V), (50.0, BASE_V + height_mv / 1000), (60.0, BASE_V)])
 
 
-@pytest.mark.parametrize("name", ["supply_two_false", "supply_clean"])
+@pytest.mark.parametrize("name", ["supply_two_false", "supply_clean", "supply_range_b_only"])
 def test_supply_step_false_pulses(tmp_path, name):
     case = CASE[name]
     code, got = run_bench(tmp_path, "supply_step", bump_wave(case["bump_a_mv"]),
@@ -362,6 +362,8 @@ def test_supply_step_false_pulses(tmp_path, name):
                           disc_lo_b=disc_wave(case["lo_b_us"]), disc_hi_b=disc_wave(case["hi_b_us"]))
     assert code == 0
     assert got["false_pulses"] == case["false_pulses"]
+    assert got["false_a"] == case["false_a"]
+    assert got["false_b"] == case["false_b"]
     assert got["excursion_a_mv"] == pytest.approx(abs(case["bump_a_mv"]), abs=0.05)
     assert got["excursion_b_mv"] == pytest.approx(abs(case["bump_b_mv"]), abs=0.05)
 

@@ -200,6 +200,22 @@ reltol = 1e-4, with source stepping only, with the two rhigh resistors at
 100 kOhm and with them twice as wide; with the old comparator it went
 through, and with an ideal 1 MOhm resistor in place of each rhigh as well.
 The kit's rhigh model warns, during that stepping, that the shaper's
-resistors' internal nodes exceed its vmax about a thousand times each. The
-row stays in signoff/pending with the figures of typical and fast (no false
-pulse) until the operating point is found at slow.
+resistors' internal nodes exceed its vmax about a thousand times each.
+
+Two more trials on the same op-only deck: a transmission gate that is
+always on (NMOS 0.45 by 20 um, PMOS 0.45 by 5 um, 0.12 to 0.8 MOhm) in
+place of each rhigh failed the same way, so the element of the lag is not
+the cause; the deck with range B's channel alone went through with the
+comparator as built. The stepping fails on the pair of channels, which
+share nothing but the supply and the bench's sources, so the bench was
+changed rather than the comparator:
+
+Fix: supply_step holds one channel and runs it in range A, then in range B
+(alterparam and reset, as the recovery bench does); RANGE_B high follows
+the stepped supply as before. The transient's first point is still each
+range's operating point and is checked on the slow nodes. Rerun at the
+three corners from the last whole run's folders (extracted core): every
+operating point found by dynamic gmin stepping, 0 false pulses, and
+baseline excursion in range A 4.1, 4.6 and 5.3 mV, in range B 19.4, 25.4
+and 33.8 mV at slow, typical and fast; typical and fast are the two-channel
+deck's figures to three digits.

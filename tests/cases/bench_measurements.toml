@@ -225,6 +225,8 @@ hi_a_us = [300.0]
 lo_b_us = [100.0]
 hi_b_us = []
 false_pulses = 2
+false_a = 1
+false_b = 1
 
 [supply_clean]
 bump_a_mv = -7.0
@@ -234,6 +236,21 @@ hi_a_us = []
 lo_b_us = []
 hi_b_us = []
 false_pulses = 0
+false_a = 0
+false_b = 0
+
+# range B alone fires, twice on DISC_HI and once on DISC_LO: a bench that
+# swapped the ranges would print false_a = 3
+[supply_range_b_only]
+bump_a_mv = 2.0
+bump_b_mv = 45.0
+lo_a_us = []
+hi_a_us = []
+lo_b_us = [150.0]
+hi_b_us = [60.0, 260.0]
+false_pulses = 3
+false_a = 0
+false_b = 3
 
 # Noise: R1 alone across 10 pF, 50 kOhm (37 um of rhigh); range B gives
 # 350 mV for 10 fC and range A 35 mV
