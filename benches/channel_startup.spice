@@ -91,9 +91,7 @@ foreach range 0 1
   * with 'timestep too small' on VREF at 4.4 ms, where its preamp leaves the
   * rail once the servo takes the leakage off the reset units.
   * Range A runs 50 ms, range B 30 ms: range B settles 15 to 18 ms after the
-  * ramp, and its transient costs four times range A's a millisecond (13.6
-  * Newton iterations a time point against 2.8 at fast), so the shorter run
-  * still shows it in its band for 12 ms.
+  * ramp, so the shorter run still shows it in its band for 12 ms.
   if $range gt 0
     tran 1u 30m 0 10u
     let t_stop = 30e-3

@@ -219,3 +219,87 @@ operating point found by dynamic gmin stepping, 0 false pulses, and
 baseline excursion in range A 4.1, 4.6 and 5.3 mV, in range B 19.4, 25.4
 and 33.8 mV at slow, typical and fast; typical and fast are the two-channel
 deck's figures to three digits.
+
+8. The channel start-up run at fast
+===================================
+
+Symptom: the channel start-up bench at fast took 15 minutes on the
+extracted core, against 3 at typical and 2 at slow, and ran alone for the
+last 12 minutes of the whole check. Range A took 36 s of it; range B kept
+24,055 time points against 5,000 to 6,400 at the other corners, with about
+30 Newton iterations a point while SETTLE was high (0 to 15 ms).
+
+Cause: in range B the compensation capacitor's bottom plate COMP hangs on
+the open switch alone. During the supply ramp it followed OUTA up to 2 V,
+and at fast it then ran down at 20 mV/ms on the switch's leakage, a
+saturated subthreshold current that gives the node no conductance for
+Newton to work with. Trials over the first 6 ms of range B at fast
+(single runs kept outside the project, ngspice's own counts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Time points
+     - Newton iterations
+     - Seconds
+   * - none
+     - 9,670
+     - 218,664
+     - 266
+   * - SETTLE held low throughout (not the bench's case)
+     - 2,708
+     - 10,432
+     - 28
+   * - default reltol instead of 1e-4
+     - 3,693
+     - 77,413
+     - 107
+   * - 100 pF on the VREF pin
+     - 6,362
+     - 127,139
+     - 167
+   * - both comparators taken out
+     - 4,635
+     - 100,144
+     - 103
+   * - COMP to VSS through 1 GOhm, 10 GOhm (ideal)
+     - 4,232, 2,935
+     - 65,381, 25,890
+     - 92, 45
+   * - COMP to VREF through a pseudo-resistor biased from the VREF filter
+     - 3,023
+     - 27,878
+     - 47
+   * - COMP held at VSS while SETTLE is high (as built)
+     - 3,855
+     - 55,496
+     - 75
+
+The whole bench at the three corners with the 100 pF on the pin was not
+faster at fast (range B 828 s) and, with the default reltol as well, it
+stopped at 17 us at slow and 64 us at typical; both stay as they were.
+
+Fix: a second switch, the same 10 by 0.45 um NMOS, holds COMP at VSS while
+SETTLE is high (circuits/preamp.spice, XMSD; drawn beside the VREF filter's
+devices). The pseudo-resistor to VREF ran faster, but it would leave COMP at
+VREF in range B, and the next change to range A would then pull OUTA down
+at once, by about 0.8 V as estimated from 4 pF sharing its charge with the
+0.4 pF on OUTA (not simulated). With the switch, the 4 pF is in both ranges while
+no event counts, and COMP leaves SETTLE at VSS in either range, so a later
+change to range A moves no charge onto OUTA; left floating after power-up
+in range B, COMP would have held up to 2 V for as long as its leakage takes
+at slow. On the re-extracted core the bench went through at the three
+corners with the figures of before to 0.1 %: range A 24.71, 36.70 and
+42.35 ms, range B 17.92, 16.92 and 17.41 ms at slow, typical and fast. The
+run at fast took 4 minutes (range B 8,249 time points). drawn_gain_ratio
+(signoff/preamp.toml) gave 9.666 to 9.764 with DRC and LVS passing.
+
+The channel bench at typical, which changes to range B with SETTLE high for
+40 us, was rerun with its waveforms before and after the change (single
+runs on the extracted core): 0 decision errors in both. After SETTLE's fall
+OUT moved -26.8 to +58.9 mV about VREF, against -35.2 to +52.8 mV before;
+during the change and SETTLE, -33.9 to +268 mV against -35.9 to +281 mV; the
+range B event peaked at 662.2 mV against 661.8 mV. COMP stayed within 15 mV
+of VSS until that event. Both disturbances fall in the blanking that the
+event logic is to give after a range change.
