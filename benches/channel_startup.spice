@@ -1,4 +1,4 @@
-channel start-up from a supply ramp, both ranges
+channel start-up from a supply ramp, one range a run
 * =============================================================================
 * channel_startup.spice    channel settling after power-up
 * =============================================================================
@@ -13,7 +13,11 @@ channel start-up from a supply ramp, both ranges
 * rate once SETTLE is low, and in range A that sets the figure.
 .param t_ramp   = 10u
 .param t_settle = 15m
-.param range_select = 0
+* range_select (0 range A, 1 range B) comes from the row's at = in
+* signoff/docafe.toml, so each range is a run of its own and the two run side
+* by side. Range A runs 50 ms, range B 30 ms: range B settles 15 to 18 ms
+* after the ramp, so the shorter run still shows it in its band for 12 ms.
+.param t_run = {range_select > 0.5 ? 30m : 50m}
 
 * ---- pins
 * The op analysis takes the DC values, the transient the waveforms. VREF
@@ -31,6 +35,9 @@ Vlo   lo_s   0 1.054
 Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
 Rhi   hi_s   vth_hi 1k
+* the run's length and range as node voltages, for the control block
+Vrun  run_s  0 {t_run}
+Vrs   range_s 0 {range_select}
 
 * ---- solver
 * At the sign-off tolerances the power-up transient at slow stopped with
@@ -53,7 +60,7 @@ Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f
 
 .control
-save in out vref xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
+save in out vref xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf run_s range_s
 
 * guards in the constant plot
 let final_in = 0
@@ -61,80 +68,66 @@ let final_pre = 0
 let final_vg = 0
 let final_sint = 0
 let final_out = 0
+let t_stop = -1
+let range_b_run = -1
 let t_end = -1
-let settle_a_ms = -1
-let settle_b_ms = -1
+let settle_ms = -1
 
-foreach range 0 1
-  alterparam range_select = $range
-  reset
-
-  * ---------------------------------------------------------------- final state
-  op
-  let off_in = abs(v(in) - v(vref))
-  let off_pre = abs(v(xdut.pre) - v(in))
-  let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
-  let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
-  * the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
-  if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
-    echo "channel_startup: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
-    quit 1
-  end
-  let final_in = v(in)
-  let final_pre = v(xdut.pre)
-  let final_vg = v(xdut.vg)
-  let final_sint = v(xdut.xrst.sint)
-  let final_out = v(out)
-
-  * ---------------------------------------------------------------- power-up
-  * Steps of at most 10 us. With 100 us the range B channel at slow stopped
-  * with 'timestep too small' on VREF at 4.4 ms, where its preamp leaves the
-  * rail once the servo takes the leakage off the reset units.
-  * Range A runs 50 ms, range B 30 ms: range B settles 15 to 18 ms after the
-  * ramp, so the shorter run still shows it in its band for 12 ms.
-  if $range gt 0
-    tran 1u 30m 0 10u
-    let t_stop = 30e-3
-  else
-    tran 1u 50m 0 10u
-    let t_stop = 50e-3
-  end
-  let t_end = time[length(time) - 1]
-  if t_end lt t_stop * 0.999
-    echo "channel_startup: transient stopped at $&t_end s"
-    quit 1
-  end
-
-  * A node is outside its band until the last sample that is more than 2 mV
-  * off, and the settling time is the sample after that one.
-  let late_in = vecmax(time * (abs(v(in) - final_in) gt 2e-3))
-  let late_pre = vecmax(time * (abs(v(xdut.pre) - final_pre) gt 2e-3))
-  let late_vg = vecmax(time * (abs(v(xdut.vg) - final_vg) gt 2e-3))
-  let late_sint = vecmax(time * (abs(v(xdut.xrst.sint) - final_sint) gt 2e-3))
-  let late_out = vecmax(time * (abs(v(out) - final_out) gt 2e-3))
-  print late_in late_pre late_vg late_sint late_out
-  let t_last = vecmax(time * ((abs(v(in) - final_in) gt 2e-3) + (abs(v(xdut.pre) - final_pre) gt 2e-3) + (abs(v(xdut.vg) - final_vg) gt 2e-3) + (abs(v(xdut.xrst.sint) - final_sint) gt 2e-3) + (abs(v(out) - final_out) gt 2e-3) gt 0))
-  if t_last ge t_end
-    echo "channel_startup: a node of range $range is still more than 2 mV off its operating point at $&t_end s"
-    quit 1
-  end
-  let t_settled = vecmin(time + 1 * (time le t_last))
-  if $range gt 0
-    let settle_b_ms = 1000 * (t_settled - 10e-6)
-  else
-    let settle_a_ms = 1000 * (t_settled - 10e-6)
-  end
-end
-
-setplot const
-if (settle_a_ms lt 0) or (settle_b_ms lt 0)
-  echo "channel_startup: a range gave no result"
+* ---------------------------------------------------------------- final state
+op
+let off_in = abs(v(in) - v(vref))
+let off_pre = abs(v(xdut.pre) - v(in))
+let off_vg = abs(v(xdut.vg) - v(xdut.xrst.vgref))
+let off_vrf = abs(v(xdut.xpre.vrf) - v(vref))
+* the servo's and the gate buffer's offsets reach 10 mV at 4 sigma
+if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
+  echo "channel_startup: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
   quit 1
 end
-let settle_ms = settle_a_ms
-if settle_b_ms gt settle_ms
-  let settle_ms = settle_b_ms
+let final_in = v(in)
+let final_pre = v(xdut.pre)
+let final_vg = v(xdut.vg)
+let final_sint = v(xdut.xrst.sint)
+let final_out = v(out)
+let t_stop = v(run_s)
+let range_b_run = v(range_s)
+if (t_stop lt 20e-3) or (t_stop gt 60e-3)
+  echo "channel_startup: no run length for range_select $&range_b_run"
+  quit 1
 end
-print settle_a_ms settle_b_ms settle_ms
+
+* ---------------------------------------------------------------- power-up
+* Steps of at most 10 us. With 100 us the range B channel at slow stopped
+* with 'timestep too small' on VREF at 4.4 ms, where its preamp leaves the
+* rail once the servo takes the leakage off the reset units.
+tran 1u $&t_stop 0 10u
+let t_end = time[length(time) - 1]
+if t_end lt t_stop * 0.999
+  echo "channel_startup: transient stopped at $&t_end s"
+  quit 1
+end
+
+* A node is outside its band until the last sample that is more than 2 mV
+* off, and the settling time is the sample after that one.
+let late_in = vecmax(time * (abs(v(in) - final_in) gt 2e-3))
+let late_pre = vecmax(time * (abs(v(xdut.pre) - final_pre) gt 2e-3))
+let late_vg = vecmax(time * (abs(v(xdut.vg) - final_vg) gt 2e-3))
+let late_sint = vecmax(time * (abs(v(xdut.xrst.sint) - final_sint) gt 2e-3))
+let late_out = vecmax(time * (abs(v(out) - final_out) gt 2e-3))
+print late_in late_pre late_vg late_sint late_out
+let t_last = vecmax(time * ((abs(v(in) - final_in) gt 2e-3) + (abs(v(xdut.pre) - final_pre) gt 2e-3) + (abs(v(xdut.vg) - final_vg) gt 2e-3) + (abs(v(xdut.xrst.sint) - final_sint) gt 2e-3) + (abs(v(out) - final_out) gt 2e-3) gt 0))
+if t_last ge t_end
+  echo "channel_startup: a node of the range_select $&range_b_run run is still more than 2 mV off its operating point at $&t_end s"
+  quit 1
+end
+let t_settled = vecmin(time + 1 * (time le t_last))
+let settle_ms = 1000 * (t_settled - 10e-6)
+
+setplot const
+if settle_ms lt 0
+  echo "channel_startup: no result"
+  quit 1
+end
+print range_b_run settle_ms
 .endc
 .end

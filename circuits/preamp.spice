@@ -58,16 +58,10 @@ XMP2  load2  mirror vdd  vdd sg13_hv_pmos w=80u  l=2u ng=2 $ mirror load
 
 * ---------------------------------------------------------------- compensation
 * Range B runs on the fixed capacitor alone for a fast loop; range A adds 4 pF
-* because its feedback factor is ten times larger. While SETTLE is high the
-* 4 pF is in both ranges: no event counts then, and the bottom plate COMP is
-* held at VSS instead of floating. Left floating in range B at power-up, COMP
-* followed OUTA up to 2 V and then drifted on leakage alone, which would put
-* that charge on OUTA at the first change to range A (and took the solver 30
-* Newton iterations a time step, doc/notes/timestep.rst).
+* because its feedback factor is ten times larger.
 XCCB  outa   vss  cap_cmim w=16.3u l=16.3u  $ 0.4 pF, range B
-XCCA  outa   comp cap_cmim w=51.6u l=51.6u  $ 4 pF, range A and SETTLE
-XMSC  comp   range_a vss vss sg13_hv_nmos w=10u l=0.45u  $ compensation switch, 80 MHz zero with 4 pF
-XMSD  comp   settle  vss vss sg13_hv_nmos w=10u l=0.45u  $ same switch driven by SETTLE
+XCCA  outa   comp cap_cmim w=51.6u l=51.6u  $ 4 pF, range A
+XMSC  comp   range_a vss vss sg13_hv_nmos w=10u l=0.45u  $ compensation switch
 
 * ---------------------------------------------------------------- follower
 XMSF  vdd    outa  pre vss sg13_hv_nmos w=100u l=0.5u ng=10  $ gm 2 mS into Cd and Cf, low Vgs for headroom

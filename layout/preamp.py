@@ -121,7 +121,6 @@ BOTTOM_ROW = [
     ("MFX", "n", ("0.5u", "0.45u", 1), "vrfs settle vref vss"),
     ("RFX", "r", ("1u", "68u", 1), "vrfs vrf vss"),
     ("MFR", "n", ("0.5u", "128u", 1), "vrf ib_flt vref vss"),
-    ("MSD", "n", ("10u", "0.45u", 1), "comp settle vss vss"),
 ]
 # MIMs outside the feedback array: name, side, top net, bottom net
 MIMS = [

@@ -332,17 +332,31 @@ def startup_wave(back_ms):
 
 
 @pytest.mark.parametrize("name", ["startup_channel_b_later", "startup_channel_a_later"])
-def test_channel_startup_last_node(tmp_path, name):
+@pytest.mark.parametrize("select", [0, 1])
+def test_channel_startup_each_range(tmp_path, name, select):
     case = CASE[name]
     code, got = run_bench(tmp_path, "channel_startup", startup_wave(case["back_a_ms"]),
-                          startup_wave(case["back_b_ms"]))
+                          startup_wave(case["back_b_ms"]), params={"range_select": select})
+    expected = case["settle_b_ms"] if select else case["settle_a_ms"]
     assert code == 0
+    assert got["range_b_run"] == select
     # the figure is the first sample back inside 2 mV, at most one 10 us step late
-    assert case["settle_ms"] - 0.005 <= got["settle_ms"] <= case["settle_ms"] + 0.02
+    assert expected - 0.005 <= got["settle_ms"] <= expected + 0.02
 
 
 def test_channel_startup_never_settles_fails(tmp_path):
     case = CASE["startup_channel_stuck"]
+    code, got = run_bench(tmp_path, "channel_startup", startup_wave(case["back_a_ms"]),
+                          startup_wave(case["back_b_ms"]), params={"range_select": 1})
+    assert code != 0 and "settle_ms" not in got
+    code, got = run_bench(tmp_path, "channel_startup", startup_wave(case["back_a_ms"]),
+                          startup_wave(case["back_b_ms"]), params={"range_select": 0})
+    assert code == 0
+    assert case["settle_a_ms"] - 0.005 <= got["settle_ms"] <= case["settle_a_ms"] + 0.02
+
+
+def test_channel_startup_without_range_fails(tmp_path):
+    case = CASE["startup_channel_b_later"]
     code, got = run_bench(tmp_path, "channel_startup", startup_wave(case["back_a_ms"]),
                           startup_wave(case["back_b_ms"]))
     assert code != 0 and "settle_ms" not in got

@@ -177,9 +177,10 @@ with no pulse, no supply current, comparator pulses that are right, missing,
 doubled, between events, inside or just after the blanking after the range
 change, margins where either main range or the servo is the worse and no
 loop gain or no servo, settling where either supply ramp or the PTAT outputs
-are the worse and a bias that never starts, a channel start-up where either
-range is the later and one that never settles, supply steps with and without
-comparator pulses in either range, threshold offsets of both signs on both
+are the worse and a bias that never starts, a channel start-up run in each
+range (a run a range, set by range_select) with either range the later, one
+that never settles and one with no range given, supply steps with and without
+comparator pulses in either range and in range B alone, threshold offsets of both signs on both
 comparators and one that never fires, feedback capacitors right and swapped, a preamplifier with a known charge
 gain in each range and one with none,
 decay constants with either range the slower and one that never decays, and

@@ -271,7 +271,7 @@ Newton to work with. Trials over the first 6 ms of range B at fast
      - 3,023
      - 27,878
      - 47
-   * - COMP held at VSS while SETTLE is high (as built)
+   * - COMP held at VSS while SETTLE is high (trial below)
      - 3,855
      - 55,496
      - 75
@@ -280,26 +280,63 @@ The whole bench at the three corners with the 100 pF on the pin was not
 faster at fast (range B 828 s) and, with the default reltol as well, it
 stopped at 17 us at slow and 64 us at typical; both stay as they were.
 
-Fix: a second switch, the same 10 by 0.45 um NMOS, holds COMP at VSS while
-SETTLE is high (circuits/preamp.spice, XMSD; drawn beside the VREF filter's
-devices). The pseudo-resistor to VREF ran faster, but it would leave COMP at
-VREF in range B, and the next change to range A would then pull OUTA down
-at once, by about 0.8 V as estimated from 4 pF sharing its charge with the
-0.4 pF on OUTA (not simulated). With the switch, the 4 pF is in both ranges while
-no event counts, and COMP leaves SETTLE at VSS in either range, so a later
-change to range A moves no charge onto OUTA; left floating after power-up
-in range B, COMP would have held up to 2 V for as long as its leakage takes
-at slow. On the re-extracted core the bench went through at the three
-corners with the figures of before to 0.1 %: range A 24.71, 36.70 and
-42.35 ms, range B 17.92, 16.92 and 17.41 ms at slow, typical and fast. The
-run at fast took 4 minutes (range B 8,249 time points). drawn_gain_ratio
-(signoff/preamp.toml) gave 9.666 to 9.764 with DRC and LVS passing.
+Trial (reverted): a second switch, the same 10 by 0.45 um NMOS, held COMP
+at VSS while SETTLE was high, drawn at the end of the core's lower row. The
+4 pF was then in both ranges while no event counts, and COMP left SETTLE at
+VSS in either range, so a later change to range A would move no charge onto
+OUTA. A pseudo-resistor from COMP to VREF ran as fast in the trial above,
+but it would leave COMP at VREF in range B, and the next change to range A
+would then pull OUTA down at once, by about 0.8 V as estimated from 4 pF
+sharing its charge with the 0.4 pF on OUTA (not simulated). On the
+re-extracted core the start-up bench went through at the three corners
+with the figures of before to 0.1 % (range A 24.71, 36.70 and 42.35 ms,
+range B 17.92, 16.92 and 17.41 ms at slow, typical and fast), and the run
+at fast took 4 minutes (range B 8,249 time points). drawn_gain_ratio gave
+9.666 to 9.764 with DRC and LVS passing. The channel bench at typical, which
+changes to range B with SETTLE high for 40 us, gave 0 decision errors; after
+SETTLE's fall OUT moved -26.8 to +58.9 mV about VREF against -35.2 to +52.8
+mV without the switch, and the range B event peaked at 662.2 mV against
+661.8 mV.
 
-The channel bench at typical, which changes to range B with SETTLE high for
-40 us, was rerun with its waveforms before and after the change (single
-runs on the extracted core): 0 decision errors in both. After SETTLE's fall
-OUT moved -26.8 to +58.9 mV about VREF, against -35.2 to +52.8 mV before;
-during the change and SETTLE, -33.9 to +268 mV against -35.9 to +281 mV; the
-range B event peaked at 662.2 mV against 661.8 mV. COMP stayed within 15 mV
-of VSS until that event. Both disturbances fall in the blanking that the
-event logic is to give after a range change.
+The whole run on a clean clone with the switch took 37.7 minutes, but the
+ratio and recovery benches at typical sample 5 found no operating point in
+range B: dynamic gmin stepping stalled at 1.06e-9 S, true gmin and source
+stepping failed, and the transient's own fallback stopped with 'timestep too
+small'. The switch is off at that point and is not the cause in any direct
+way: op-only decks of range B at typical (single runs kept outside the
+project) show that the gmin stepping of this channel fails on a few
+mismatch seeds whatever is changed, and on other seeds each time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist (range B, typical, op only)
+     - Seeds whose gmin stepping failed
+   * - without the switch (as built), seeds 1 to 16
+     - 13
+   * - with the switch, seeds 1 to 32
+     - 5, 16, 19, 31
+   * - with the switch and .nodeset of OUT at 0.9 V, seeds 1 to 32
+     - 26, 30 (and slow seed 8 of 1 to 10)
+   * - with the switch, gminfactor = 2, seeds 1 to 16
+     - 8, 13
+   * - with the switch, both comparators without their hysteresis switches, seeds 1 to 32
+     - 3, 8, 17, 30
+   * - with the switch, both comparators without their cross pair, seeds 1 to 32
+     - 27, 29, 30
+   * - with the switch, VTH_LO and VTH_HI at VDD, seeds 1 to 32
+     - 23, 30
+   * - with the switch, both comparators taken out, seeds 1 to 32
+     - none
+
+The sign-off samples are seeds 1 to 10, and the benches' transient falls
+back on ngspice's own short transient when the stepping fails, which
+sometimes finds the point and sometimes stops. The comparators take part
+(none of 32 failed without them), but no single part of them does, and the
+comparators alone, with OUT fixed at 0.89 V or at their thresholds, found
+every point. With the switch in, typical sample 5 is lost; without it, the
+ten seeds of each corner went through in three whole runs. The switch is
+therefore not in the circuit, and the start-up run at fast still takes 15
+minutes. Left open: COMP still floats in range B and rises with OUTA at a
+power-up in range B, and the channel's operating point in range B is found
+by gmin stepping on about nine seeds in ten.

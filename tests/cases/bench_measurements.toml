@@ -197,23 +197,27 @@ cs = 5e-12
 pole_hz = 1e9
 
 # Channel start-up: OUT leaves its operating point by 50 mV at 1 ms and comes
-# back in a straight line; the channel last within 2 mV sets the figure.
-# Range A back at 11 ms is within 2 mV from 10.6 ms, range B back at 21 ms from
-# 20.2 ms; the figure counts from the end of the 10 us supply ramp.
+# back in a straight line; each range is a run of its own (range_select).
+# Back at 11 ms, OUT is within 2 mV from 10.6 ms; back at 21 ms, from 20.2 ms;
+# the figure counts from the end of the 10 us supply ramp.
 [startup_channel_b_later]
 back_a_ms = 11.0
 back_b_ms = 21.0
-settle_ms = 20.19
+settle_a_ms = 10.59
+settle_b_ms = 20.19
 
 [startup_channel_a_later]
 back_a_ms = 31.0
 back_b_ms = 6.0
-settle_ms = 29.79
+settle_a_ms = 29.79
+settle_b_ms = 5.79
 
-# range B never comes back within 2 mV before its 30 ms run ends: the bench must fail
+# range B never comes back within 2 mV before its 30 ms run ends: its run must
+# fail, and range A's still gives its figure
 [startup_channel_stuck]
 back_a_ms = 11.0
 back_b_ms = 80.0
+settle_a_ms = 10.59
 
 # Supply steps: bumps on OUT of +12 mV in range A and -20 mV in range B, and
 # comparator pulses where there should be none
