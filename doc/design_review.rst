@@ -267,9 +267,9 @@ or the extracted core; the README's table holds the whole run's figures.
        3 to 6 mV. Extracted IN to VDD: below 0.01 fF. Since the
        comparator's lagged hysteresis (D3), the bench's two channels in
        one deck found no operating point at slow; it now runs one channel
-       in range A and then in range B. Single runs from the whole run's
-       folders: 0 false pulses at the three corners, range B excursion
-       19.4, 25.4 and 33.8 mV, range A 4.1 to 5.3 mV (doc/notes/timestep.rst,
+       in range A and then in range B. Whole run: 0 false pulses at the
+       three corners, range B excursion 19.4, 25.4 and 33.8 mV at slow,
+       typical and fast, range A 4.1 to 5.3 mV (doc/notes/timestep.rst,
        section 7).
    * - D8
      - preamp_loop did not measure the servo loop, and its pm_deg was not

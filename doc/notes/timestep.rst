@@ -335,8 +335,12 @@ sometimes finds the point and sometimes stops. The comparators take part
 (none of 32 failed without them), but no single part of them does, and the
 comparators alone, with OUT fixed at 0.89 V or at their thresholds, found
 every point. With the switch in, typical sample 5 is lost; without it, the
-ten seeds of each corner went through in three whole runs. The switch is
-therefore not in the circuit, and the start-up run at fast still takes 15
-minutes. Left open: COMP still floats in range B and rises with OUTA at a
-power-up in range B, and the channel's operating point in range B is found
-by gmin stepping on about nine seeds in ten.
+ten seeds of each corner went through in the whole runs before and after
+the trial. The switch is therefore not in the circuit. Instead the start-up
+bench runs each range as a run of its own (the row's at = {range_select =
+[0, 1]} in signoff/docafe.toml) and its row comes first among the project's
+rows: in the whole run after, range B at fast ran from minute 25.8 to 41.9
+(16 minutes, about 7 of them beside other runs) and ended the spec check,
+whose other runs had ended at 33.2. Left open: COMP still floats in range
+B and rises with OUTA at a power-up in range B, and the channel's operating
+point in range B is found by gmin stepping on about nine seeds in ten.

@@ -67,33 +67,39 @@ or samples, the range over them is given.
 | preamp_phase_margin | preamp_loop.pm_deg | 67.5 to 74.4 deg (worst of both main loops and the servo; servo crossover 85 to 99 Hz) | all | 45 | met |
 | gain_stage_phase_margin | gain_loop.pm_deg | 70.2 to 77.1 deg | all | 45 | met |
 | bias_startup | startup.settle_us | 0.32 to 2.9 us | all | 50 | met |
-| channel_startup | channel_startup.settle_ms | 24.7 to 42.4 ms (range A the later; range B 16.9 to 17.9 ms) | all | 50 | met |
-| supply_step | supply_step.false_pulses | 0 at typical and fast (baseline excursion 4.6 and 5.3 mV in range A, 25 and 34 mV in range B) | all | 0 | open: no operating point at slow (signoff/pending) |
+| channel_startup | channel_startup.settle_ms | 24.7 to 42.4 ms (range A the later; range B 16.9 to 17.9 ms; each range a run of its own) | all, both ranges | 50 | met |
+| supply_step | supply_step.false_pulses | 0 (baseline excursion 4.1 to 5.3 mV in range A, 19.4 to 33.8 mV in range B) | all, both ranges | 0 | met |
 | drawn_gain_ratio | preamp_ratio.gain_ratio | 9.66 to 9.76 | all, 10 samples each | 9.5 to 10.5 | met (signoff/preamp.toml: DRC, LVS and extraction pass, area 0.152 mm2) |
 | model_agreement, logic, flow | | not built | | | pending |
 
-The threshold and recovery-sample rows are signed off since the comparator's
-hysteresis switches follow its outputs through 1 MOhm and 200 fF: driven
-straight from the outputs, that loop stopped about 1 in 90 event transients
-with a solution that was not finite (doc/notes/timestep.rst). The same change
-left the supply_step bench at slow, which holds two channels in one deck,
-without an operating point; the row is in signoff/pending with the figures
-of typical and fast. The verdicts of that run are SIGNOFF OPEN for docafe
-(every item that fails is in signoff/pending) and SIGNOFF PASS for preamp.
+Every row of the channel that is built is met at every corner. The
+supply_step bench now runs one channel in range A and then in range B: with
+both ranges as two channels in one deck, the operating point at slow was not
+found after the comparator's hysteresis switches were made to follow its
+outputs through 1 MOhm and 200 fF (doc/notes/timestep.rst, sections 5 and
+7). The verdicts of the run are SIGNOFF OPEN for docafe (every item that
+fails is in signoff/pending, the parts not built yet) and SIGNOFF PASS for
+preamp.
 
-The whole CI run took 50 minutes: 47 for the docafe spec check (185
-ngspice runs, 90 of them threshold samples of about 2 minutes each, and the
-channel start-up run at fast, 15 minutes, at the end), 2 for the drawn
-core's checks and its 30 preamp_ratio samples, and a minute for the build
-and the 92 tests; its first 8 minutes shared the cores with the end of the
-run before, whose spec check took 43 minutes. That is over the 45 allowed
-and the 30 aimed at. The benches were
-shortened where it kept their figures (no op analysis apart from the
-transient's own, a larger first step in the threshold search, range B's
-start-up run to 30 ms); the extracted core, with 115 transistors where the
-schematic has 29 instances, makes each channel run two to three times as
-long as on the schematic (ratio at slow 120 s against 67 s, channel start-up
-at fast 16 minutes against 5).
+The whole CI run took 44.9 minutes: 41.9 for the docafe spec check (188
+ngspice runs, 16,224 s of run time on 8 cores, 90 of them threshold samples
+of about 100 s each), about 3 for the drawn core's sign-off (DRC, LVS,
+extraction and its 30 preamp_ratio samples in 154 s), and the rest for the
+build and the 96 tests. That is
+inside the 45 allowed and over the 30 aimed at. Its tail is one run: the
+channel start-up bench in range B at fast (16 minutes, from minute 25.8 to
+41.9, the other runs having ended at 33.2), which keeps about 30 Newton
+iterations a time step while SETTLE is high because the compensation
+capacitor's bottom plate floats in range B (doc/notes/timestep.rst, section
+8). The start-up rows are now the first of the project's own, and each range
+is a run of its own, so that run starts as early as sign-off allows. A
+switch that held the plate during SETTLE cut the run to 4 minutes but cost
+a mismatch sample its operating point in range B, and was taken out again
+(same section). The benches were shortened before where it kept their
+figures (no op analysis apart from the transient's own, a larger first step
+in the threshold search, range B's start-up run to 30 ms); the extracted
+core, with 115 transistors where the schematic has 29 instances, makes each
+channel run two to three times as long as on the schematic.
 
 The crossings of process, supply and passives (doc/notes/crossings.rst),
 the design review with its figures (doc/design_review.rst) and the notes on
