@@ -6,9 +6,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid layout layout_png rules check test signoff channel clean
+.PHONY: all gmid layout extract layout_png rules check test signoff channel clean
 
-all: gmid layout
+all: gmid layout extract
 
 # ---------------------------------------------------------------- gm/ID tables
 gmid: build/gmid/gmid_hv_nmos_tt_27C.csv
@@ -26,6 +26,16 @@ build/pcells/preamp_pcells.gds: layout/pcells.py
 
 build/gds/preamp.gds: layout/preamp.py build/pcells/preamp_pcells.gds
 	$(PYTHON) layout/preamp.py build/pcells/preamp_pcells.gds $@
+
+# Magic's netlist of the core, and the copy with its fingers merged that the
+# channel's benches simulate
+extract: build/extracted/preamp_merged.spice
+
+build/extracted/preamp.spice: build/gds/preamp.gds circuits/preamp.spice
+	signoff extract signoff/preamp.toml preamp
+
+build/extracted/preamp_merged.spice: build/extracted/preamp.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< $@
 
 layout_png: build/gds/preamp.gds
 	klayout -zz -r layout/snapshot.py -rd gds=build/gds/preamp.gds -rd png=doc/preamp_layout.png -rd size=900

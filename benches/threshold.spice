@@ -2,23 +2,29 @@ discriminator threshold error over mismatch
 * =============================================================================
 * threshold.spice    firing charge of both comparators, range A
 * =============================================================================
-* Each transient carries one event near each threshold (2 us and 14 us). The
-* first pass, at the nominal charges, gives the sample's own gain and the
+* The whole search runs in one transient from one operating point, which
+* costs about as much as ten passes. Each pass holds an event near the low
+* threshold 2 us into it and one near the high threshold at 22 us, then 58 us
+* for the high event's tail. The transient stops after each pass, alter sets
+* the next pass's charges on the two charge sources, and resume carries on
+* from the same state. The pulse shapes, with breakpoints across each peak
+* that keep the steps there short, are written out by
+* tools/threshold_events.py.
+*
+* The first pass, at the nominal charges, gives the sample's own gain and the
 * predicted firing charges. A secant search on the peak of each comparator
-* output, less VDD/2, then runs from the prediction for at most seven
-* transients in all. Until a bracket is found a step is at most 2 fC, doubled
-* after each pass, because the comparator output is nearly a step in charge
-* and a secant across one side of it can jump far (seen as a 6800 fC error).
-* Inside the bracket a secant step that leaves it becomes the bracket's middle.
-* With 3 fC a bracket took two more halvings to reach 0.5 fC; with 1 fC an
-* error of 5.7 fC (a stand-in case) took more than the seven passes.
-* The operating point is checked on the first transient's first point, which
-* is that operating point: an op analysis of its own cost as much again as
-* a whole pass (11 s of the 12 s a pass takes at typical).
+* output, less VDD/2, then runs from the prediction. Until a bracket is found
+* a step is at most 2 fC, doubled after each pass, because the comparator
+* output is nearly a step in charge and a secant across one side of it can
+* jump far (seen as a 6800 fC error). Inside the bracket a secant step that
+* leaves it becomes the bracket's middle. The search ends once both brackets
+* are within 0.2 fC.
+*
+* An event rides on what is left of the events before it, so its charge is
+* counted from OUT's level at the operating point: OUT's offset from that
+* level just before the event, over the gain, is added to the charge.
 .include circuits/docafe.spice
 .include benches/detector.spice
-.param q_lo = 44
-.param q_hi = 304
 
 * ---- pins
 * VREF pin: 1 kOhm source, 100 pF decoupling (doc/notes/timestep.rst)
@@ -42,21 +48,20 @@ Chi   disc_hi 0 50f
 Vrb   rb_s   0 0
 Rrb   rb_s   range_b 1k
 
-Iq 0 in pwl(0 0 2u 0 2.005u {q_lo*50e-9} 2.020u {q_lo*50e-9} 2.025u 0
-+ 14u 0 14.005u {q_hi*50e-9} 14.020u {q_hi*50e-9} 14.025u 0)
+* ---- events, 20 ns current pulses of q fC, one of each kind a pass
+.include benches/threshold_events.spice
+Vqlo  q_lo     0 44
+Vqhi  q_hi     0 304
+Bq    0 in I = 50n * (v(q_lo) * v(shape_lo) + v(q_hi) * v(shape_hi))
 
 .control
 save in out vref vdd disc_lo disc_hi xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
 
-* guards in the constant plot
-let op_in = 0
-let op_pre = 0
-let op_vg = 0
-let op_sint = 0
-let op_vrf = 0
-let t_end = -1
-* search state lives in the constant plot, so it outlasts each analysis
+* ---------------------------------------------------------------- search state
+let period = 80e-6
+let last_pass = 13
 let now_q_lo = 44
+let eff_q_lo = 44
 let old_q_lo = 0
 let old_f_lo = 0
 let below_q_lo = -1
@@ -65,7 +70,10 @@ let above_q_lo = -1
 let above_f_lo = 0
 let predicted_lo = 0
 let next_q_lo = 0
+let gain_lo = 0
+let shift_lo = 0
 let now_q_hi = 304
+let eff_q_hi = 304
 let old_q_hi = 0
 let old_f_hi = 0
 let below_q_hi = -1
@@ -74,23 +82,35 @@ let above_q_hi = -1
 let above_f_hi = 0
 let predicted_hi = 0
 let next_q_hi = 0
+let gain_hi = 0
+let shift_hi = 0
 let span_lo = 1.054 - 0.9
 let span_hi = 1.964 - 0.9
+let base_op = 0
+let drift_fc = 0
 let pass = 0
+let done = 0
 * largest step before a bracket is found, doubled after each pass
 let step_cap = 2
 
-* ---------------------------------------------------------------- operating point
-* The charges start after 2 us, so every pass starts from the same point,
-* which the first transient's first point gives.
-while pass lt 7
-  * ---------------------------------------------------------------- transient
-  tran 20n 26u 0 50n
+* ---------------------------------------------------------------- passes
+stop when time > 36u
+tran 20n 1.12m 0 500n
+while done = 0
+  let t0 = pass * period
+  let t_stop = t0 + 36e-6
+  if pass gt 0
+    delete all
+    stop when time > $&t_stop
+    resume
+  end
   let t_end = time[length(time) - 1]
-  if t_end lt 26e-6 * 0.999
-    echo "threshold: transient stopped at $&t_end s"
+  if t_end lt t_stop
+    echo "threshold: transient stopped at $&t_end s in pass $&pass"
     quit 1
   end
+
+  * the transient's first point is its operating point
   if pass = 0
     let off_in = abs(v(in)[0] - v(vref)[0])
     let off_pre = abs(v(xdut.pre)[0] - v(in)[0])
@@ -101,56 +121,113 @@ while pass lt 7
       echo "threshold: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
       quit 1
     end
-    let op_in = v(in)[0]
-    let op_pre = v(xdut.pre)[0]
-    let op_vg = v(xdut.vg)[0]
-    let op_sint = v(xdut.xrst.sint)[0]
-    let op_vrf = v(xdut.xpre.vrf)[0]
+    let base_op = v(out)[0]
   end
-  let start_off = abs(v(in)[0] - op_in) + abs(v(xdut.pre)[0] - op_pre) + abs(v(xdut.vg)[0] - op_vg)
-  let start_off = start_off + abs(v(xdut.xrst.sint)[0] - op_sint) + abs(v(xdut.xpre.vrf)[0] - op_vrf)
-  if start_off gt 1e-3
-    echo "threshold: transient starts $&start_off V away from the checked operating point"
-    quit 1
-  end
-  let base = -1
-  let top_lo = -1
-  let top_hi = -1
+
+  * ---- this pass's two events
+  let t_lo = t0 + 2e-6
+  let t_hi = t0 + 22e-6
+  let at_base_lo = t_lo - 0.1e-6
+  let at_base_hi = t_hi - 0.1e-6
+  let to_top_lo = t_lo + 6e-6
+  let to_top_hi = t_hi + 6e-6
+  let to_fire_lo = t_lo + 10e-6
+  let to_fire_hi = t_hi + 12e-6
+  let base_lo = -1
+  let base_hi = -1
   let fire_lo = -1
   let fire_hi = -1
-  meas tran base find v(out) at=1.9u
-  meas tran top_lo max v(out) from=2u to=8u
-  meas tran top_hi max v(out) from=14u to=20u
-  meas tran fire_lo max v(disc_lo) from=2u to=12u
-  meas tran fire_hi max v(disc_hi) from=14u to=26u
-  if (base lt 0) or (top_lo lt 0) or (top_hi lt 0) or (fire_lo lt 0) or (fire_hi lt 0)
-    echo "threshold: measure failed"
+  meas tran base_lo find v(out) at=$&at_base_lo
+  meas tran base_hi find v(out) at=$&at_base_hi
+  meas tran fire_lo max v(disc_lo) from=$&t_lo to=$&to_fire_lo
+  meas tran fire_hi max v(disc_hi) from=$&t_hi to=$&to_fire_hi
+  if (base_lo lt 0) or (base_hi lt 0) or (fire_lo lt 0) or (fire_hi lt 0)
+    echo "threshold: measure failed in pass $&pass"
     quit 1
   end
+  * each peak from a parabola through the highest time point and its two
+  * neighbours
+  let window = (time ge t_lo) * (time le to_top_lo)
+  let masked = v(out) * window
+  let sampled = vecmax(masked)
+  let index = vecmax((masked ge sampled) * vector(length(time)))
+  let y0 = v(out)[index - 1]
+  let y1 = v(out)[index]
+  let y2 = v(out)[index + 1]
+  let x0 = time[index - 1]
+  let x1 = time[index]
+  let x2 = time[index + 1]
+  let s1 = (y1 - y0) / (x1 - x0)
+  let curve = ((y2 - y1) / (x2 - x1) - s1) / (x2 - x0)
+  let top_lo = sampled
+  if curve lt 0
+    let t_peak = (x0 + x1) / 2 - s1 / (2 * curve)
+    let top_lo = y0 + s1 * (t_peak - x0) + curve * (t_peak - x0) * (t_peak - x1)
+  end
+  let window = (time ge t_hi) * (time le to_top_hi)
+  let masked = v(out) * window
+  let sampled = vecmax(masked)
+  let index = vecmax((masked ge sampled) * vector(length(time)))
+  let y0 = v(out)[index - 1]
+  let y1 = v(out)[index]
+  let y2 = v(out)[index + 1]
+  let x0 = time[index - 1]
+  let x1 = time[index]
+  let x2 = time[index + 1]
+  let s1 = (y1 - y0) / (x1 - x0)
+  let curve = ((y2 - y1) / (x2 - x1) - s1) / (x2 - x0)
+  let top_hi = sampled
+  if curve lt 0
+    let t_peak = (x0 + x1) / 2 - s1 / (2 * curve)
+    let top_hi = y0 + s1 * (t_peak - x0) + curve * (t_peak - x0) * (t_peak - x1)
+  end
+  if (top_lo le base_lo) or (top_hi le base_hi)
+    echo "threshold: no pulse at OUT in pass $&pass"
+    quit 1
+  end
+
   let half = v(vdd)[0] / 2
   let f_lo = fire_lo - half
   let f_hi = fire_hi - half
-  echo "pass $&pass: low $&now_q_lo fC gives $&f_lo V, high $&now_q_hi fC gives $&f_hi V"
 
   * first pass: the sample's own gain at each event gives the prediction
   if pass = 0
-    let predicted_lo = span_lo / ((top_lo - base) / now_q_lo)
-    let predicted_hi = span_hi / ((top_hi - base) / now_q_hi)
+    let gain_lo = (top_lo - base_lo) / now_q_lo
+    let gain_hi = (top_hi - base_hi) / now_q_hi
+    if (gain_lo le 0) or (gain_hi le 0)
+      echo "threshold: no gain in the first pass"
+      quit 1
+    end
+    let predicted_lo = span_lo / gain_lo
+    let predicted_hi = span_hi / gain_hi
   end
+
+  * charges counted from the operating point's baseline
+  let shift_lo = (base_lo - base_op) / gain_lo
+  let shift_hi = (base_hi - base_op) / gain_hi
+  let eff_q_lo = now_q_lo + shift_lo
+  let eff_q_hi = now_q_hi + shift_hi
+  if abs(shift_lo) gt drift_fc
+    let drift_fc = abs(shift_lo)
+  end
+  if abs(shift_hi) gt drift_fc
+    let drift_fc = abs(shift_hi)
+  end
+  echo "pass $&pass: low $&eff_q_lo fC gives $&f_lo V, high $&eff_q_hi fC gives $&f_hi V"
 
   * lo comparator
   if f_lo lt 0
-    let below_q_lo = now_q_lo
+    let below_q_lo = eff_q_lo
     let below_f_lo = f_lo
   else
-    let above_q_lo = now_q_lo
+    let above_q_lo = eff_q_lo
     let above_f_lo = f_lo
   end
   if pass = 0
     let next_q_lo = predicted_lo
   else
-    let slope = (f_lo - old_f_lo) / (now_q_lo - old_q_lo + 1e-12)
-    let next_q_lo = now_q_lo - f_lo / (slope + 1e-12 * (slope eq 0))
+    let slope = (f_lo - old_f_lo) / (eff_q_lo - old_q_lo + 1e-12)
+    let next_q_lo = eff_q_lo - f_lo / (slope + 1e-12 * (slope eq 0))
     if (below_q_lo ge 0) and (above_q_lo ge 0)
       * bracketed: the secant step, or the bracket's middle if it leaves the bracket
       if (next_q_lo le below_q_lo) or (next_q_lo ge above_q_lo)
@@ -159,29 +236,29 @@ while pass lt 7
     else
       * not bracketed yet: toward the threshold, by no more than the step cap
       let dir = 1 - 2 * (f_lo gt 0)
-      let step = abs(next_q_lo - now_q_lo)
-      if ((next_q_lo - now_q_lo) * dir le 0) or (step gt step_cap)
+      let step = abs(next_q_lo - eff_q_lo)
+      if ((next_q_lo - eff_q_lo) * dir le 0) or (step gt step_cap)
         let step = step_cap
       end
-      let next_q_lo = now_q_lo + dir * step
+      let next_q_lo = eff_q_lo + dir * step
     end
   end
-  let old_q_lo = now_q_lo
+  let old_q_lo = eff_q_lo
   let old_f_lo = f_lo
 
   * hi comparator
   if f_hi lt 0
-    let below_q_hi = now_q_hi
+    let below_q_hi = eff_q_hi
     let below_f_hi = f_hi
   else
-    let above_q_hi = now_q_hi
+    let above_q_hi = eff_q_hi
     let above_f_hi = f_hi
   end
   if pass = 0
     let next_q_hi = predicted_hi
   else
-    let slope = (f_hi - old_f_hi) / (now_q_hi - old_q_hi + 1e-12)
-    let next_q_hi = now_q_hi - f_hi / (slope + 1e-12 * (slope eq 0))
+    let slope = (f_hi - old_f_hi) / (eff_q_hi - old_q_hi + 1e-12)
+    let next_q_hi = eff_q_hi - f_hi / (slope + 1e-12 * (slope eq 0))
     if (below_q_hi ge 0) and (above_q_hi ge 0)
       * bracketed: the secant step, or the bracket's middle if it leaves the bracket
       if (next_q_hi le below_q_hi) or (next_q_hi ge above_q_hi)
@@ -190,40 +267,50 @@ while pass lt 7
     else
       * not bracketed yet: toward the threshold, by no more than the step cap
       let dir = 1 - 2 * (f_hi gt 0)
-      let step = abs(next_q_hi - now_q_hi)
-      if ((next_q_hi - now_q_hi) * dir le 0) or (step gt step_cap)
+      let step = abs(next_q_hi - eff_q_hi)
+      if ((next_q_hi - eff_q_hi) * dir le 0) or (step gt step_cap)
         let step = step_cap
       end
-      let next_q_hi = now_q_hi + dir * step
+      let next_q_hi = eff_q_hi + dir * step
     end
   end
-  let old_q_hi = now_q_hi
+  let old_q_hi = eff_q_hi
   let old_f_hi = f_hi
 
   if pass gt 0
     let step_cap = 2 * step_cap
   end
-  let pass = pass + 1
-  * both brackets within 0.5 fC: the interpolation below is then good to
-  * about 0.1 fC, and every further pass costs an operating point
+
+  * both brackets within 0.2 fC, or the last pass
   if (below_q_lo ge 0) and (above_q_lo ge 0) and (below_q_hi ge 0) and (above_q_hi ge 0)
-    if (abs(above_q_lo - below_q_lo) le 0.5) and (abs(above_q_hi - below_q_hi) le 0.5)
-      let pass = 7
+    if (abs(above_q_lo - below_q_lo) le 0.2) and (abs(above_q_hi - below_q_hi) le 0.2)
+      let done = 1
     end
   end
-  if pass lt 7
-    let now_q_lo = next_q_lo
-    let now_q_hi = next_q_hi
-    alterparam q_lo = $&now_q_lo
-    alterparam q_hi = $&now_q_hi
-    reset
+  * a firing charge 30 fC from the prediction is three times the limit, and
+  * a search that has to go that far found no working comparator
+  if (abs(next_q_lo - predicted_lo) gt 30) or (abs(next_q_hi - predicted_hi) gt 30)
+    let done = 1
+  end
+  if pass ge last_pass
+    let done = 1
+  end
+  if done = 0
+    * the next event starts from the baseline this one had
+    let now_q_lo = next_q_lo - shift_lo
+    let now_q_hi = next_q_hi - shift_hi
+    alter vqlo dc = $&now_q_lo
+    alter vqhi dc = $&now_q_hi
+    let pass = pass + 1
   end
 end
 
+* ---------------------------------------------------------------- result
 * the firing charge lies between the last bracket ends
 setplot const
+let passes = pass + 1
 if (below_q_lo lt 0) or (above_q_lo lt 0) or (below_q_hi lt 0) or (above_q_hi lt 0)
-  echo "threshold: no bracket found in seven runs"
+  echo "threshold: no bracket found within 30 fC of the prediction in $&passes passes"
   quit 1
 end
 let fire_q_lo = below_q_lo - below_f_lo * (above_q_lo - below_q_lo) / (above_f_lo - below_f_lo)
@@ -232,7 +319,7 @@ let bracket_lo_fc = above_q_lo - below_q_lo
 let bracket_hi_fc = above_q_hi - below_q_hi
 let error_lo_fc = fire_q_lo - predicted_lo
 let error_hi_fc = fire_q_hi - predicted_hi
-print predicted_lo predicted_hi fire_q_lo fire_q_hi bracket_lo_fc bracket_hi_fc
+print predicted_lo predicted_hi fire_q_lo fire_q_hi bracket_lo_fc bracket_hi_fc passes drift_fc
 print error_lo_fc error_hi_fc
 .endc
 .end
