@@ -90,6 +90,8 @@ let base_op = 0
 let drift_fc = 0
 let pass = 0
 let done = 0
+let found_lo = 0
+let found_hi = 0
 * largest step before a bracket is found, doubled after each pass
 let step_cap = 2
 
@@ -147,39 +149,45 @@ while done = 0
   end
   * each peak from a parabola through the highest time point and its two
   * neighbours
-  let window = (time ge t_lo) * (time le to_top_lo)
-  let masked = v(out) * window
-  let sampled = vecmax(masked)
-  let index = vecmax((masked ge sampled) * vector(length(time)))
-  let y0 = v(out)[index - 1]
-  let y1 = v(out)[index]
-  let y2 = v(out)[index + 1]
-  let x0 = time[index - 1]
-  let x1 = time[index]
-  let x2 = time[index + 1]
-  let s1 = (y1 - y0) / (x1 - x0)
-  let curve = ((y2 - y1) / (x2 - x1) - s1) / (x2 - x0)
-  let top_lo = sampled
-  if curve lt 0
-    let t_peak = (x0 + x1) / 2 - s1 / (2 * curve)
-    let top_lo = y0 + s1 * (t_peak - x0) + curve * (t_peak - x0) * (t_peak - x1)
+  let top_lo = base_lo + 1
+  let top_hi = base_hi + 1
+  if found_lo = 0
+    let window = (time ge t_lo) * (time le to_top_lo)
+    let masked = v(out) * window
+    let sampled = vecmax(masked)
+    let index = vecmax((masked ge sampled) * vector(length(time)))
+    let y0 = v(out)[index - 1]
+    let y1 = v(out)[index]
+    let y2 = v(out)[index + 1]
+    let x0 = time[index - 1]
+    let x1 = time[index]
+    let x2 = time[index + 1]
+    let s1 = (y1 - y0) / (x1 - x0)
+    let curve = ((y2 - y1) / (x2 - x1) - s1) / (x2 - x0)
+    let top_lo = sampled
+    if curve lt 0
+      let t_peak = (x0 + x1) / 2 - s1 / (2 * curve)
+      let top_lo = y0 + s1 * (t_peak - x0) + curve * (t_peak - x0) * (t_peak - x1)
+    end
   end
-  let window = (time ge t_hi) * (time le to_top_hi)
-  let masked = v(out) * window
-  let sampled = vecmax(masked)
-  let index = vecmax((masked ge sampled) * vector(length(time)))
-  let y0 = v(out)[index - 1]
-  let y1 = v(out)[index]
-  let y2 = v(out)[index + 1]
-  let x0 = time[index - 1]
-  let x1 = time[index]
-  let x2 = time[index + 1]
-  let s1 = (y1 - y0) / (x1 - x0)
-  let curve = ((y2 - y1) / (x2 - x1) - s1) / (x2 - x0)
-  let top_hi = sampled
-  if curve lt 0
-    let t_peak = (x0 + x1) / 2 - s1 / (2 * curve)
-    let top_hi = y0 + s1 * (t_peak - x0) + curve * (t_peak - x0) * (t_peak - x1)
+  if found_hi = 0
+    let window = (time ge t_hi) * (time le to_top_hi)
+    let masked = v(out) * window
+    let sampled = vecmax(masked)
+    let index = vecmax((masked ge sampled) * vector(length(time)))
+    let y0 = v(out)[index - 1]
+    let y1 = v(out)[index]
+    let y2 = v(out)[index + 1]
+    let x0 = time[index - 1]
+    let x1 = time[index]
+    let x2 = time[index + 1]
+    let s1 = (y1 - y0) / (x1 - x0)
+    let curve = ((y2 - y1) / (x2 - x1) - s1) / (x2 - x0)
+    let top_hi = sampled
+    if curve lt 0
+      let t_peak = (x0 + x1) / 2 - s1 / (2 * curve)
+      let top_hi = y0 + s1 * (t_peak - x0) + curve * (t_peak - x0) * (t_peak - x1)
+    end
   end
   if (top_lo le base_lo) or (top_hi le base_hi)
     echo "threshold: no pulse at OUT in pass $&pass"
@@ -216,76 +224,89 @@ while done = 0
   echo "pass $&pass: low $&eff_q_lo fC gives $&f_lo V, high $&eff_q_hi fC gives $&f_hi V"
 
   * lo comparator
-  if f_lo lt 0
-    let below_q_lo = eff_q_lo
-    let below_f_lo = f_lo
-  else
-    let above_q_lo = eff_q_lo
-    let above_f_lo = f_lo
-  end
-  if pass = 0
-    let next_q_lo = predicted_lo
-  else
-    let slope = (f_lo - old_f_lo) / (eff_q_lo - old_q_lo + 1e-12)
-    let next_q_lo = eff_q_lo - f_lo / (slope + 1e-12 * (slope eq 0))
-    if (below_q_lo ge 0) and (above_q_lo ge 0)
-      * bracketed: the secant step, or the bracket's middle if it leaves the bracket
-      if (next_q_lo le below_q_lo) or (next_q_lo ge above_q_lo)
-        let next_q_lo = (below_q_lo + above_q_lo) / 2
-      end
+  if found_lo = 0
+    if f_lo lt 0
+      let below_q_lo = eff_q_lo
+      let below_f_lo = f_lo
     else
-      * not bracketed yet: toward the threshold, by no more than the step cap
-      let dir = 1 - 2 * (f_lo gt 0)
-      let step = abs(next_q_lo - eff_q_lo)
-      if ((next_q_lo - eff_q_lo) * dir le 0) or (step gt step_cap)
-        let step = step_cap
-      end
-      let next_q_lo = eff_q_lo + dir * step
+      let above_q_lo = eff_q_lo
+      let above_f_lo = f_lo
     end
+    if pass = 0
+      let next_q_lo = predicted_lo
+    else
+      let slope = (f_lo - old_f_lo) / (eff_q_lo - old_q_lo + 1e-12)
+      let next_q_lo = eff_q_lo - f_lo / (slope + 1e-12 * (slope eq 0))
+      if (below_q_lo ge 0) and (above_q_lo ge 0)
+        * bracketed: the secant step, or the bracket's middle if it leaves the bracket
+        if (next_q_lo le below_q_lo) or (next_q_lo ge above_q_lo)
+          let next_q_lo = (below_q_lo + above_q_lo) / 2
+        end
+      else
+        * not bracketed yet: toward the threshold, by no more than the step cap
+        let dir = 1 - 2 * (f_lo gt 0)
+        let step = abs(next_q_lo - eff_q_lo)
+        if ((next_q_lo - eff_q_lo) * dir le 0) or (step gt step_cap)
+          let step = step_cap
+        end
+        let next_q_lo = eff_q_lo + dir * step
+      end
+    end
+    let old_q_lo = eff_q_lo
+    let old_f_lo = f_lo
   end
-  let old_q_lo = eff_q_lo
-  let old_f_lo = f_lo
 
   * hi comparator
-  if f_hi lt 0
-    let below_q_hi = eff_q_hi
-    let below_f_hi = f_hi
-  else
-    let above_q_hi = eff_q_hi
-    let above_f_hi = f_hi
-  end
-  if pass = 0
-    let next_q_hi = predicted_hi
-  else
-    let slope = (f_hi - old_f_hi) / (eff_q_hi - old_q_hi + 1e-12)
-    let next_q_hi = eff_q_hi - f_hi / (slope + 1e-12 * (slope eq 0))
-    if (below_q_hi ge 0) and (above_q_hi ge 0)
-      * bracketed: the secant step, or the bracket's middle if it leaves the bracket
-      if (next_q_hi le below_q_hi) or (next_q_hi ge above_q_hi)
-        let next_q_hi = (below_q_hi + above_q_hi) / 2
-      end
+  if found_hi = 0
+    if f_hi lt 0
+      let below_q_hi = eff_q_hi
+      let below_f_hi = f_hi
     else
-      * not bracketed yet: toward the threshold, by no more than the step cap
-      let dir = 1 - 2 * (f_hi gt 0)
-      let step = abs(next_q_hi - eff_q_hi)
-      if ((next_q_hi - eff_q_hi) * dir le 0) or (step gt step_cap)
-        let step = step_cap
-      end
-      let next_q_hi = eff_q_hi + dir * step
+      let above_q_hi = eff_q_hi
+      let above_f_hi = f_hi
     end
+    if pass = 0
+      let next_q_hi = predicted_hi
+    else
+      let slope = (f_hi - old_f_hi) / (eff_q_hi - old_q_hi + 1e-12)
+      let next_q_hi = eff_q_hi - f_hi / (slope + 1e-12 * (slope eq 0))
+      if (below_q_hi ge 0) and (above_q_hi ge 0)
+        * bracketed: the secant step, or the bracket's middle if it leaves the bracket
+        if (next_q_hi le below_q_hi) or (next_q_hi ge above_q_hi)
+          let next_q_hi = (below_q_hi + above_q_hi) / 2
+        end
+      else
+        * not bracketed yet: toward the threshold, by no more than the step cap
+        let dir = 1 - 2 * (f_hi gt 0)
+        let step = abs(next_q_hi - eff_q_hi)
+        if ((next_q_hi - eff_q_hi) * dir le 0) or (step gt step_cap)
+          let step = step_cap
+        end
+        let next_q_hi = eff_q_hi + dir * step
+      end
+    end
+    let old_q_hi = eff_q_hi
+    let old_f_hi = f_hi
   end
-  let old_q_hi = eff_q_hi
-  let old_f_hi = f_hi
 
   if pass gt 0
     let step_cap = 2 * step_cap
   end
 
-  * both brackets within 0.2 fC, or the last pass
-  if (below_q_lo ge 0) and (above_q_lo ge 0) and (below_q_hi ge 0) and (above_q_hi ge 0)
-    if (abs(above_q_lo - below_q_lo) le 0.2) and (abs(above_q_hi - below_q_hi) le 0.2)
-      let done = 1
+  * a comparator whose bracket is within 0.2 fC gets no more events, and the
+  * search ends when both are there
+  if (below_q_lo ge 0) and (above_q_lo ge 0)
+    if abs(above_q_lo - below_q_lo) le 0.2
+      let found_lo = 1
     end
+  end
+  if (below_q_hi ge 0) and (above_q_hi ge 0)
+    if abs(above_q_hi - below_q_hi) le 0.2
+      let found_hi = 1
+    end
+  end
+  if (found_lo = 1) and (found_hi = 1)
+    let done = 1
   end
   * a firing charge 30 fC from the prediction is three times the limit, and
   * a search that has to go that far found no working comparator
@@ -297,8 +318,8 @@ while done = 0
   end
   if done = 0
     * the next event starts from the baseline this one had
-    let now_q_lo = next_q_lo - shift_lo
-    let now_q_hi = next_q_hi - shift_hi
+    let now_q_lo = (next_q_lo - shift_lo) * (1 - found_lo)
+    let now_q_hi = (next_q_hi - shift_hi) * (1 - found_hi)
     alter vqlo dc = $&now_q_lo
     alter vqhi dc = $&now_q_hi
     let pass = pass + 1
