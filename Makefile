@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid layout extract layout_png rules check test signoff channel clean
+.PHONY: all gmid layout extract layout_png rules check test signoff channel overload clean
 
 all: gmid layout extract
 
@@ -66,6 +66,13 @@ signoff:
 # ---------------------------------------------------------------- main job
 channel:
 	signoff sim signoff/docafe.toml channel --corner typical
+
+# ---------------------------------------------------------------- design runs outside CI
+# dead time after 100 and 400 fC in range B, full-scale rate in range A
+overload:
+	for corner in typical slow fast; do \
+	  signoff sim signoff/docafe.toml overload --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

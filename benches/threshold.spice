@@ -4,11 +4,11 @@ discriminator threshold error over mismatch
 * =============================================================================
 * The whole search runs in one transient from one operating point, which
 * costs about as much as ten passes. Each pass holds an event near the low
-* threshold 2 us into it and one near the high threshold at 22 us, then 58 us
-* for the high event's tail. The transient stops after each pass, alter sets
-* the next pass's charges on the two charge sources, and resume carries on
-* from the same state. The pulse shapes, with breakpoints across each peak
-* that keep the steps there short, are written out by
+* threshold 2 us into it and one near the high threshold at 14 us, then
+* 52 us for the high event's tail. The transient stops after each pass,
+* alter sets the next pass's charges on the two charge sources, and resume
+* carries on from the same state. The pulse shapes, with breakpoints across
+* each peak that keep the steps there short, are written out by
 * tools/threshold_events.py.
 *
 * The first pass, at the nominal charges, gives the sample's own gain and the
@@ -17,12 +17,16 @@ discriminator threshold error over mismatch
 * a step is at most 2 fC, doubled after each pass, because the comparator
 * output is nearly a step in charge and a secant across one side of it can
 * jump far (seen as a 6800 fC error). Inside the bracket a secant step that
-* leaves it becomes the bracket's middle. The search ends once both brackets
-* are within 0.2 fC.
+* leaves it becomes the bracket's middle. The search ends when both brackets
+* are within 0.2 fC, and the high comparator gets no more events once its
+* own is.
 *
-* An event rides on what is left of the events before it, so its charge is
-* counted from OUT's level at the operating point: OUT's offset from that
-* level just before the event, over the gain, is added to the charge.
+* Both events of a pass are counted from OUT's level just before the low
+* one, so the high event, 12 us later, rides on the low event's tail as it
+* did in the search that ran one transient a pass, and the two give the same
+* figures (doc/notes/threshold_search.rst). A pass rides on what is left of
+* the passes before it as well, so that level's offset from OUT at the
+* operating point, over the gain, is added to both charges.
 .include circuits/docafe.spice
 .include benches/detector.spice
 
@@ -58,7 +62,7 @@ Bq    0 in I = 50n * (v(q_lo) * v(shape_lo) + v(q_hi) * v(shape_hi))
 save in out vref vdd disc_lo disc_hi xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
 
 * ---------------------------------------------------------------- search state
-let period = 80e-6
+let period = 66e-6
 let last_pass = 13
 let now_q_lo = 44
 let eff_q_lo = 44
@@ -96,11 +100,11 @@ let found_hi = 0
 let step_cap = 2
 
 * ---------------------------------------------------------------- passes
-stop when time > 36u
-tran 20n 1.12m 0 500n
+stop when time > 28u
+tran 20n 0.93m 0 500n
 while done = 0
   let t0 = pass * period
-  let t_stop = t0 + 36e-6
+  let t_stop = t0 + 28e-6
   if pass gt 0
     delete all
     stop when time > $&t_stop
@@ -128,7 +132,7 @@ while done = 0
 
   * ---- this pass's two events
   let t_lo = t0 + 2e-6
-  let t_hi = t0 + 22e-6
+  let t_hi = t0 + 14e-6
   let at_base_lo = t_lo - 0.1e-6
   let at_base_hi = t_hi - 0.1e-6
   let to_top_lo = t_lo + 6e-6
@@ -201,7 +205,7 @@ while done = 0
   * first pass: the sample's own gain at each event gives the prediction
   if pass = 0
     let gain_lo = (top_lo - base_lo) / now_q_lo
-    let gain_hi = (top_hi - base_hi) / now_q_hi
+    let gain_hi = (top_hi - base_lo) / now_q_hi
     if (gain_lo le 0) or (gain_hi le 0)
       echo "threshold: no gain in the first pass"
       quit 1
@@ -212,7 +216,7 @@ while done = 0
 
   * charges counted from the operating point's baseline
   let shift_lo = (base_lo - base_op) / gain_lo
-  let shift_hi = (base_hi - base_op) / gain_hi
+  let shift_hi = (base_lo - base_op) / gain_hi
   let eff_q_lo = now_q_lo + shift_lo
   let eff_q_hi = now_q_hi + shift_hi
   if abs(shift_lo) gt drift_fc
@@ -293,8 +297,7 @@ while done = 0
     let step_cap = 2 * step_cap
   end
 
-  * a comparator whose bracket is within 0.2 fC gets no more events, and the
-  * search ends when both are there
+  * brackets within 0.2 fC
   if (below_q_lo ge 0) and (above_q_lo ge 0)
     if abs(above_q_lo - below_q_lo) le 0.2
       let found_lo = 1
@@ -318,7 +321,12 @@ while done = 0
   end
   if done = 0
     * the next event starts from the baseline this one had
-    let now_q_lo = (next_q_lo - shift_lo) * (1 - found_lo)
+    * the low event stays, at its bracket's middle once found, because the
+    * high event's figure includes its tail
+    if found_lo = 1
+      let next_q_lo = (below_q_lo + above_q_lo) / 2
+    end
+    let now_q_lo = next_q_lo - shift_lo
     let now_q_hi = (next_q_hi - shift_hi) * (1 - found_hi)
     alter vqlo dc = $&now_q_lo
     alter vqhi dc = $&now_q_hi

@@ -661,3 +661,36 @@ def test_gain_ota_block_loop_and_gain(tmp_path, name):
     assert got["fu_loop_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
     assert got["pm_deg"] == pytest.approx(margin, abs=1.0)
     assert got["supply_ua"] == pytest.approx(case["supply_ua"] + 10, rel=1e-3)
+
+
+def overload_waves(stuck=False):
+    # PRE and OUT of range B, then PRE of range A, as PWL strings
+    if stuck:
+        pre_b = pwl([(0, 0.9), (5, 0.9), (5.1, 0.4), (6000, 0.4)])
+    else:
+        pre_b = pwl([(0, 0.9), (5, 0.9), (5.1, 0.4), (305, 0.88), (306, 0.9),
+                     (2000, 0.9), (2000.1, -0.1), (3000, 0.88), (3001, 0.9)])
+    out_b = pwl([(0, 0.9), (5, 0.9), (6, 1.25), (45, 0.935), (46, 0.9),
+                 (2000, 0.9), (2001, 1.1), (3500, 0.935), (3501, 0.9)])
+    pre_a = pwl([(0, 0.9), (5, 0.9), (5.1, 0.7), (6, 0.7), (204, 0.898), (206, 0.9)])
+    return pre_b, out_b, pre_a
+
+
+def test_overload_known_answer(tmp_path):
+    case = CASE["overload_known"]
+    pre_b, out_b, pre_a = overload_waves()
+    code, got = run_bench(tmp_path, "overload", wave_a="0.9", wave_b=out_b, disc_lo=pre_a,
+                          disc_lo_b=pre_b, standin="standin_docafe_overload.spice")
+    assert code == 0
+    assert got["dead_100fc_us"] == pytest.approx(case["dead_100fc_us"], rel=2e-2)
+    assert got["dead_400fc_us"] == pytest.approx(case["dead_400fc_us"], rel=2e-2)
+    assert got["reset_current_na"] == pytest.approx(case["reset_current_na"], rel=2e-2)
+    assert got["full_scale_rate_khz"] == pytest.approx(case["full_scale_rate_khz"], rel=2e-2)
+    assert got["recovery_a_us"] == pytest.approx(case["recovery_a_us"], rel=2e-2)
+
+
+def test_overload_never_back_fails(tmp_path):
+    pre_b, out_b, pre_a = overload_waves(stuck=True)
+    code, got = run_bench(tmp_path, "overload", wave_a="0.9", wave_b=out_b, disc_lo=pre_a,
+                          disc_lo_b=pre_b, standin="standin_docafe_overload.spice")
+    assert code != 0 and "dead_100fc_us" not in got

@@ -10,9 +10,9 @@ written out. Flat corners every 100 ns from 0.2 to 1.7 us after each event
 are breakpoints that keep the time steps short across the peak."""
 import argparse
 
-PERIOD_US = 80.0
+PERIOD_US = 66.0
 LOW_US = 2.0
-HIGH_US = 22.0
+HIGH_US = 14.0
 PASSES = 14
 RISE_US = 0.005
 FLAT_US = 0.015

@@ -393,3 +393,17 @@ cf_a_ff = 2000.0
 cf_b_ff = 200.0
 supply_ua = 480.0
 swap = 0
+
+# Overload: in range B, PRE drops 0.5 V at 5 us and ramps back, inside
+# 20 mV at 305 us, while OUT is back inside 35 mV at 45 us, so the first dead
+# time is PRE's 300 us. At 2 ms PRE drops 1 V and is back inside 20 mV at
+# 3000 us, but OUT, 0.2 V up, is back inside 35 mV only at 3500 us, so the
+# second dead time is OUT's 1500 us. In range A PRE drops 0.2 V and climbs
+# 1 mV/us from 6 us: 2 nA into 2 pF, 5 kHz of 400 fC events, back inside
+# 1 mV at 205 us.
+[overload_known]
+dead_100fc_us = 300.0
+dead_400fc_us = 1500.0
+reset_current_na = 2.0
+full_scale_rate_khz = 5.0
+recovery_a_us = 200.0

@@ -1,0 +1,49 @@
+==========================================
+Dead time after overloads, full-scale rate
+==========================================
+
+1. Design
+=========
+
+The reset units work in weak inversion. Near the baseline each one is a
+conductance, but once its drain moves a few Ut from its source it carries a
+fixed current, so a large step at PRE comes back along a ramp and not along
+the decay constant. The pole-zero units see the same step scaled and
+cancel it at OUT, so OUT recovers within its 1 % in 10 us, while PRE can
+stay away from its baseline for hundreds of microseconds. The channel is
+dead for small events while PRE is off: in range B a 10 fC event moves PRE
+by 50 mV, and a preamplifier that has not come back out of saturation
+loses it.
+
+The bench benches/overload.spice (`make overload`, outside CI) gives range
+B 100 fC at 5 us and 400 fC at 2 ms. The dead time after each is the time
+from the event until PRE stays within 20 mV of its baseline and OUT within
+35 mV of its own, a tenth of the 350 mV of a 10 fC event in range B. In
+range A it gives 400 fC and takes PRE's slope from 3 to 4 us after the
+event, while the units are saturated. That slope times the 2 pF of range A
+feedback is the reset's large-signal current, and that current over 400 fC
+is the highest mean rate of full-scale events that the reset can carry
+before PRE walks off its baseline. The bench also prints the time until PRE
+in range A is back within 1 mV.
+
+2. Results
+==========
+
+The table gives the figures of single runs of the bench on the whole
+channel with the extracted core, nominal, one per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dead time after 100 fC, range B
+     - Dead time after 400 fC, range B
+     - Reset current, range A
+     - Full-scale rate, range A
+     - PRE back within 1 mV, range A
+   * - typical
+     - 296 us
+     - 1505 us
+     - 2.69 nA
+     - 6.7 kHz
+     - 197 us
