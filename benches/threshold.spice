@@ -17,9 +17,11 @@ discriminator threshold error over mismatch
 * a step is at most 2 fC, doubled after each pass, because the comparator
 * output is nearly a step in charge and a secant across one side of it can
 * jump far (seen as a 6800 fC error). Inside the bracket a secant step that
-* leaves it becomes the bracket's middle. The search ends when both brackets
-* are within 0.2 fC, and the high comparator gets no more events once its
-* own is.
+* leaves it becomes the bracket's middle. The search ends when the low
+* bracket is within 0.2 fC and the high one within 0.1 fC, and the high
+* comparator gets no more events once its own is. The servo's state drifts
+* over the passes and moves the high threshold by up to about 0.2 fC
+* (doc/notes/threshold_search.rst), so the high bracket is kept tighter.
 *
 * Both events of a pass are counted from OUT's level just before the low
 * one, so the high event, 12 us later, rides on the low event's tail as it
@@ -297,14 +299,14 @@ while done = 0
     let step_cap = 2 * step_cap
   end
 
-  * brackets within 0.2 fC
+  * brackets within 0.2 fC for the low comparator and 0.1 fC for the high one
   if (below_q_lo ge 0) and (above_q_lo ge 0)
     if abs(above_q_lo - below_q_lo) le 0.2
       let found_lo = 1
     end
   end
   if (below_q_hi ge 0) and (above_q_hi ge 0)
-    if abs(above_q_hi - below_q_hi) le 0.2
+    if abs(above_q_hi - below_q_hi) le 0.1
       let found_hi = 1
     end
   end
