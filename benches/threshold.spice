@@ -12,16 +12,18 @@ discriminator threshold error over mismatch
 * tools/threshold_events.py.
 *
 * The first pass, at the nominal charges, gives the sample's own gain and the
-* predicted firing charges. A secant search on the peak of each comparator
-* output, less VDD/2, then runs from the prediction. Until a bracket is found
-* a step is at most 2 fC, doubled after each pass, because the comparator
-* output is nearly a step in charge and a secant across one side of it can
-* jump far (seen as a 6800 fC error). Inside the bracket a secant step that
-* leaves it becomes the bracket's middle. The search ends when the low
-* bracket is within 0.2 fC and the high one within 0.1 fC, and the high
-* comparator gets no more events once its own is. The servo's state drifts
-* over the passes and moves the high threshold by up to about 0.2 fC
-* (doc/notes/threshold_search.rst), so the high bracket is kept tighter.
+* predicted firing charges, and the search starts 2 fC above them, about
+* the overdrive that a comparator needs on a shaped pulse. A secant search
+* on the peak of each comparator output, less VDD/2, then runs from there.
+* Until a bracket is found a step is at most 1 fC, doubled after each pass,
+* because the comparator output is nearly a step in charge and a secant
+* across one side of it can jump far (seen as a 6800 fC error). Inside the
+* bracket a secant step that leaves it becomes the bracket's middle. The
+* first pass takes no part in the brackets. The search ends when both
+* brackets are within 0.2 fC, and the high comparator gets no more events
+* once its own is. The servo's state drifts over the passes and moves the
+* high threshold by up to about 0.2 fC (doc/notes/threshold_search.rst), so
+* the fewer passes the better.
 *
 * Both events of a pass are counted from OUT's level just before the low
 * one, so the high event, 12 us later, rides on the low event's tail as it
@@ -99,7 +101,10 @@ let done = 0
 let found_lo = 0
 let found_hi = 0
 * largest step before a bracket is found, doubled after each pass
-let step_cap = 2
+let step_cap = 1
+* A comparator needs about 7 mV above its threshold to fire on a shaped
+* pulse, 2 fC in range A, so the search starts there.
+let overdrive = 2
 
 * ---------------------------------------------------------------- passes
 stop when time > 28u
@@ -231,16 +236,16 @@ while done = 0
 
   * lo comparator
   if found_lo = 0
-    if f_lo lt 0
-      let below_q_lo = eff_q_lo
-      let below_f_lo = f_lo
-    else
-      let above_q_lo = eff_q_lo
-      let above_f_lo = f_lo
-    end
     if pass = 0
-      let next_q_lo = predicted_lo
+      let next_q_lo = predicted_lo + overdrive
     else
+      if f_lo lt 0
+        let below_q_lo = eff_q_lo
+        let below_f_lo = f_lo
+      else
+        let above_q_lo = eff_q_lo
+        let above_f_lo = f_lo
+      end
       let slope = (f_lo - old_f_lo) / (eff_q_lo - old_q_lo + 1e-12)
       let next_q_lo = eff_q_lo - f_lo / (slope + 1e-12 * (slope eq 0))
       if (below_q_lo ge 0) and (above_q_lo ge 0)
@@ -264,16 +269,16 @@ while done = 0
 
   * hi comparator
   if found_hi = 0
-    if f_hi lt 0
-      let below_q_hi = eff_q_hi
-      let below_f_hi = f_hi
-    else
-      let above_q_hi = eff_q_hi
-      let above_f_hi = f_hi
-    end
     if pass = 0
-      let next_q_hi = predicted_hi
+      let next_q_hi = predicted_hi + overdrive
     else
+      if f_hi lt 0
+        let below_q_hi = eff_q_hi
+        let below_f_hi = f_hi
+      else
+        let above_q_hi = eff_q_hi
+        let above_f_hi = f_hi
+      end
       let slope = (f_hi - old_f_hi) / (eff_q_hi - old_q_hi + 1e-12)
       let next_q_hi = eff_q_hi - f_hi / (slope + 1e-12 * (slope eq 0))
       if (below_q_hi ge 0) and (above_q_hi ge 0)
@@ -299,14 +304,14 @@ while done = 0
     let step_cap = 2 * step_cap
   end
 
-  * brackets within 0.2 fC for the low comparator and 0.1 fC for the high one
+  * brackets within 0.2 fC
   if (below_q_lo ge 0) and (above_q_lo ge 0)
     if abs(above_q_lo - below_q_lo) le 0.2
       let found_lo = 1
     end
   end
   if (below_q_hi ge 0) and (above_q_hi ge 0)
-    if abs(above_q_hi - below_q_hi) le 0.1
+    if abs(above_q_hi - below_q_hi) le 0.2
       let found_hi = 1
     end
   end
