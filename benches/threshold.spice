@@ -4,12 +4,16 @@ discriminator threshold error over mismatch
 * =============================================================================
 * The whole search runs in one transient from one operating point, which
 * costs about as much as ten passes. Each pass holds an event near the low
-* threshold 2 us into it and one near the high threshold at 14 us, then
-* 52 us for the high event's tail. The transient stops after each pass,
-* alter sets the next pass's charges on the two charge sources, and resume
-* carries on from the same state. The pulse shapes, with breakpoints across
-* each peak that keep the steps there short, are written out by
-* tools/threshold_events.py.
+* threshold 2 us into it and one near the high threshold at 14 us, and lasts
+* 5 ms. A high event pulls PRE down for hundreds of microseconds at slow, and
+* the leakage servo takes milliseconds to forget it, so passes closer than a
+* few milliseconds read the high threshold up to 0.3 fC off and, at slow,
+* walked PRE off its baseline (doc/notes/threshold_search.rst). The
+* transient stops after each pass, alter sets the next pass's charges on
+* the two charge sources, and resume carries on from the same state. The
+* pulse shapes, with breakpoints that keep the steps short across each peak
+* and while the comparators switch back, are written out by
+* tools/threshold_events.py; between them the steps reach 20 us.
 *
 * The first pass, at the nominal charges, gives the sample's own gain and the
 * predicted firing charges, and the search starts 2 fC above them, about
@@ -21,16 +25,14 @@ discriminator threshold error over mismatch
 * bracket a secant step that leaves it becomes the bracket's middle. The
 * first pass takes no part in the brackets. The search ends when both
 * brackets are within 0.2 fC, and the high comparator gets no more events
-* once its own is. The servo's state drifts over the passes and moves the
-* high threshold by up to about 0.2 fC (doc/notes/threshold_search.rst), so
-* the fewer passes the better.
+* once its own is.
 *
 * Both events of a pass are counted from OUT's level just before the low
 * one, so the high event, 12 us later, rides on the low event's tail as it
 * did in the search that ran one transient a pass, and the two give the same
-* figures (doc/notes/threshold_search.rst). A pass rides on what is left of
-* the passes before it as well, so that level's offset from OUT at the
-* operating point, over the gain, is added to both charges.
+* figures (doc/notes/threshold_search.rst). What is left of the passes
+* before moves that level too, so its offset from OUT at the operating
+* point, over the gain, is added to both charges.
 .include circuits/docafe.spice
 .include benches/detector.spice
 
@@ -66,7 +68,7 @@ Bq    0 in I = 50n * (v(q_lo) * v(shape_lo) + v(q_hi) * v(shape_hi))
 save in out vref vdd disc_lo disc_hi xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
 
 * ---------------------------------------------------------------- search state
-let period = 66e-6
+let period = 5e-3
 let last_pass = 13
 let now_q_lo = 44
 let eff_q_lo = 44
@@ -108,7 +110,7 @@ let overdrive = 2
 
 * ---------------------------------------------------------------- passes
 stop when time > 28u
-tran 20n 0.93m 0 500n
+tran 20n 70m 0 20u
 while done = 0
   let t0 = pass * period
   let t_stop = t0 + 28e-6

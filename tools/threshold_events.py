@@ -6,17 +6,19 @@
 threshold search, one event near each threshold in every pass, as plain PWL
 sources. ngspice's periodic PULSE lost or stretched every few pulses on the
 bench's long time steps (doc/notes/threshold_search.rst), so every corner is
-written out. Flat corners every 100 ns from 0.2 to 1.7 us after each event
-are breakpoints that keep the time steps short across the peak."""
+written out. Flat corners every 100 ns from 0.2 to 1.7 us after each event,
+and every 250 ns on to 6 us, are breakpoints that keep the time steps short
+across the peak and while the comparators switch back."""
 import argparse
 
-PERIOD_US = 66.0
+PERIOD_US = 5000.0
 LOW_US = 2.0
 HIGH_US = 14.0
 PASSES = 14
 RISE_US = 0.005
 FLAT_US = 0.015
-POINTS_US = [0.2 + 0.1 * k for k in range(16)]
+POINTS_US = ([round(0.2 + 0.1 * k, 3) for k in range(16)]
+             + [round(1.95 + 0.25 * k, 3) for k in range(17)])
 
 
 def corners(start_us):
