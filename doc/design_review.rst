@@ -331,3 +331,22 @@ or the extracted core; the README's table holds the whole run's figures.
        with a grounded shield.
      - As D2 and S2: 0.73 fF from IN to PRE and the folded-cascode output
        together in the extracted core, against 1 fF.
+
+5. Findings of the review of the drawn core (E1 to E6, F1 to F5)
+================================================================
+
+The review of the drawn core reran the whole CI on a clean clone, read the
+netlists, benches and the extracted core's couplings, and ran the channel
+beyond its benches. A second reading of its repairs (F1 to F5) sharpened
+them. Figures below come from the runs named in the last column; "whole
+run" is the clean-clone `.ci/run` recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it printed
