@@ -64,13 +64,14 @@ XCCA  outa   comp cap_cmim w=51.6u l=51.6u  $ 4 pF, range A
 XMSC  comp   range_a vss vss sg13_hv_nmos w=10u l=0.45u  $ compensation switch
 
 * ---------------------------------------------------------------- plate hold
-* In range B the plate COMP would otherwise hang on the open switch alone,
-* charged by OUTA at power-up and left to the switch's leakage. A pseudo-
-* resistor holds it at VSS instead: 0.9 GOhm at typical, 1.8 at slow and
-* 0.45 at fast. Its corner at 40 Hz with the 4 pF keeps it out of the loop.
-XMHP  hold   pbias vdd  vdd sg13_hv_pmos w=0.5u l=10u   $ 0.22 uA, 1/100 of the reference diode's W/L
-XMHQ  hold   hold  vss  vss sg13_hv_nmos w=100u l=4u    $ replica, W/L 6,400 times the hold's
-XMHR  comp   hold  vss  vss sg13_hv_nmos w=0.5u l=128u  $ hold, R = Ut / I in weak inversion
+* In range B the plate COMP would hang on the open switch alone: a power-up
+* charged it through the 4 pF, and only the switch's leakage let it down. A
+* weak-inversion pseudo-resistor holds it at VSS instead, 0.9 GOhm at
+* typical (1.8 at slow, 0.45 at fast, as it follows the preamp's bias
+* current). With the 4 pF its corner lies near 40 Hz, far below the loop's.
+XMHP  hold   pbias vdd  vdd sg13_hv_pmos w=0.5u l=10u   $ 0.22 uA, stays up while gmin is stepped
+XMHQ  hold   hold  vss  vss sg13_hv_nmos w=100u l=4u    $ replica, 6,400 times the hold's W/L
+XMHR  comp   hold  vss  vss sg13_hv_nmos w=0.5u l=128u  $ hold, Ut over 29 pA at typical
 
 * ---------------------------------------------------------------- follower
 XMSF  vdd    outa  pre vss sg13_hv_nmos w=100u l=0.5u ng=10  $ gm 2 mS into Cd and Cf, low Vgs for headroom
