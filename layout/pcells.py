@@ -32,6 +32,8 @@ VARIANTS = [
     ("nmosHV", "100u", "4u", 1),
     ("nmosHV", "100u", "4u", 4),
     ("nmosHV", "0.5u", "128u", 1),
+    ("nmosHV", "0.5u", "8u", 1),
+    ("nmosHV", "0.5u", "120u", 1),
     ("nmosHV", "0.5u", "0.45u", 1),
     ("nmosHV", "10u", "0.45u", 1),
     ("nmosHV", "20u", "0.45u", 2),
