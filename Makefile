@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid layout layout_png rules check test signoff channel clean
+.PHONY: all gmid layout layout_png rules check test signoff channel opseeds clean
 
 all: gmid layout
 
@@ -56,6 +56,12 @@ signoff:
 # ---------------------------------------------------------------- main job
 channel:
 	signoff sim signoff/docafe.toml channel --corner typical
+
+# ---------------------------------------------------------------- operating point over seeds (not in check)
+# 64 seeds a corner on every core; OPSEEDS_FLAGS="--samples 4 -j 2" for a short try
+OPSEEDS_FLAGS ?=
+opseeds:
+	$(PYTHON) tools/op_seeds.py $(OPSEEDS_FLAGS)
 
 clean:
 	rm -rf build

@@ -170,6 +170,9 @@ test. The stand-ins in tests/cases/ are listed in the table below.
      - comparator_block, startup, bias_block
      - trip points and output pole; settling time constants; currents and
        line change
+   * - standin_docafe.spice, standin_docafe_op.spice
+     - op_seeds (tests/test_op_seeds.py)
+     - OUT set in each range; a node with no real DC solution in range B
 
 The cases are a compressive transfer, single high and low peaks in both
 orders, an inverted output, bumps of both signs at the window's edge, a range
