@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid layout extract layout_png rules check test signoff channel overload clean
+.PHONY: all gmid layout extract layout_png rules check test signoff channel overload opseeds clean
 
 all: gmid layout extract
 
@@ -73,6 +73,12 @@ overload:
 	for corner in typical slow fast; do \
 	  signoff sim signoff/docafe.toml overload --corner $$corner || exit 1; \
 	done
+
+# operating point over 64 seeds a corner on every core;
+# OPSEEDS_FLAGS="--samples 4 -j 2" for a short try
+OPSEEDS_FLAGS ?=
+opseeds:
+	$(PYTHON) tools/op_seeds.py $(OPSEEDS_FLAGS)
 
 clean:
 	rm -rf build

@@ -59,7 +59,7 @@ alterparam range_select = 1
 alterparam q_first = 100
 alterparam q_second = 400
 reset
-tran 100n 6m 0 2u
+tran 100n 6m 0 500n
 if time[length(time) - 1] lt 6e-3 * 0.999
   echo "overload: range B transient stopped early"
   quit 1
@@ -90,7 +90,7 @@ alterparam range_select = 0
 alterparam q_first = 400
 alterparam q_second = 0
 reset
-tran 100n 1m 0 1u
+tran 100n 1m 0 500n
 if time[length(time) - 1] lt 1e-3 * 0.999
   echo "overload: range A transient stopped early"
   quit 1

@@ -350,3 +350,53 @@ run" is the clean-clone `.ci/run` recorded in the README.
      - Severity
      - Fix
      - Covered by, and what it printed
+   * - E1
+     - A clean-clone `.ci/run` took 275.7 CPU-minutes, 150 of them in the
+       threshold bench (up to seven operating points a sample); a 2-core
+       machine gives 240 in CI's 120 minutes.
+     - Nothing lands on a 2-core machine
+     - The threshold search runs in one transient from one operating point,
+       stopped and resumed between passes (doc/notes/threshold_search.rst).
+       Channel benches simulate Magic's netlist of the core with its
+       parallel fingers merged (tools/merge_fingers.py, 115 MOS instances
+       written as 33). Recovery and ratio take long steps with breakpoints
+       across the peak and read it from a parabola. Locked samples, corners
+       and limits unchanged.
+     - CPU and wall time of the clean-clone `.ci/run`, with the per-bench
+       sums, in the README.
+   * - F3
+     - The old search stops after seven passes whatever its bracket, so it
+       is no reference as it stands.
+     - E1's accuracy check unsound
+     - The old search run to 0.1 fC brackets (14 passes at most, 20 ns
+       steps) on the same ten seeds at slow and at fast.
+     - doc/notes/threshold_search.rst, section 3: the new method within
+       0.08 fC on the low comparator and 0.20 fC on the high one on all 20
+       samples (0.25 fC asked).
+   * - F5
+     - The operating point is 11 of a threshold pass's 12 s; a 304 fC event
+       10 us after another sits on a 0.73 % tail.
+     - E1 missed, or the figure biased
+     - One operating point a sample; passes 5 ms apart, because PRE needs
+       about 400 us to come back from a high event at slow and the servo
+       milliseconds (passes 66 us apart read up to 0.28 fC off). Recovery
+       and ratio keep one operating point a range.
+     - As F3.
+   * - E4
+     - drawn_gain_ratio at PRE, 1 us after the step, read 9.66 to 9.76
+       while the ratio at OUT read 10.02 to 10.09.
+     - Margin unknown
+     - Explained (doc/notes/gain_ratio.rst, section 6): PRE has settled by
+       1 us, but the benches' unequal steps at PRE (50 mV in range A, 100 mV
+       in range B) decay at different rates in the reset's large-signal
+       region, and range A's OUT gain at 100 fC is 2.6 % below its 200 fC
+       gain at fast. With equal steps both read 9.81 to 9.85 at fast.
+     - Single design runs at slow and fast, the table of that section.
+   * - E5
+     - After 341 fC in range B PRE stayed 0.9 V low for 0.6 ms at slow; dead
+       time and full-scale rate not stated.
+     - Not stated
+     - benches/overload.spice and `make overload` (outside CI).
+     - doc/notes/overload.rst: range B dead time 296 / 626 us after 100 fC
+       and 1505 / 2861 us after 400 fC at typical / slow; range A reset
+       current 2.69 / 1.00 nA, full-scale rate 6.7 / 2.5 kHz.

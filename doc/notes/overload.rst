@@ -30,7 +30,11 @@ in range A is back within 1 mV.
 ==========
 
 The table gives the figures of single runs of the bench on the whole
-channel with the extracted core, nominal, one per corner.
+channel with the extracted core, nominal, one per corner. The typical and
+slow runs took time steps of up to 2 us. At fast that run stopped with
+'timestep too small' 1.8 us after the 100 fC event, which drives OUT into
+the gain stage's upper limit, and the bench now takes steps of up to
+0.5 us; the fast figures come from that version.
 
 .. list-table::
    :header-rows: 1
@@ -47,3 +51,9 @@ channel with the extracted core, nominal, one per corner.
      - 2.69 nA
      - 6.7 kHz
      - 197 us
+   * - slow
+     - 626 us
+     - 2861 us
+     - 1.00 nA
+     - 2.5 kHz
+     - 444 us

@@ -1,0 +1,230 @@
+==================================================
+Operating point of the channel over mismatch seeds
+==================================================
+
+1. Symptom
+==========
+
+The channel's operating point in range B fails gmin stepping on about one
+mismatch seed in ten, and ngspice then falls back on a short transient that
+can leave a latch or the servo anywhere. The earlier op study (Transients
+stopped where a comparator switched, section 8) pointed at the comparators:
+the channel without them failed none of 32 seeds, and no part of them taken
+out on its own cured it.
+
+Every run below is an op-only deck of the whole channel on the extracted
+preamplifier core and the schematics of the other blocks, with the sign-off
+solver options and ngspice's transient fallback deselected (optran 0 1 1 0
+10u 0), so that a failure ends as one. The deck has the pins, loads and
+sources of the recovery bench. Range B at typical, seeds 1 to 32, failed on
+seeds 13, 18 and 30. The runs and decks were kept outside the project.
+
+2. Where the stepping stops
+===========================
+
+With ngspice's debug output on, seed 13 steps the diagonal gmin down to
+1.0238e-9 S, then fails every smaller step until the step factor runs out at
+1.0237e-9 S. The nominal run crawls to the same place (1.0362e-9 S) and gets
+past it. Operating points with gmin held at two values (gshunt, seed 13,
+range B, typical) show what changes there:
+
+.. list-table:: Node voltages on either side of the stop
+   :header-rows: 1
+
+   * - Node
+     - gmin 1.5e-9 S
+     - gmin 1.03e-9 S
+   * - IN
+     - 0.013 V
+     - 0.019 V
+   * - VREF filter node (preamp vrf)
+     - 0.487 V
+     - 0.531 V
+   * - preamp input pair tail
+     - 2.935 V
+     - 1.177 V
+   * - preamp folding nodes fold1, fold2
+     - 2.934 V, 2.934 V
+     - 1.174 V, 0.937 V
+   * - OUT
+     - 1.290 V
+     - 1.173 V
+
+The stepping holds IN near ground and pulls the VREF filter node, which sits
+behind the 0.58 GOhm pseudo-resistor, down to about 0.5 V, so the
+preamplifier's input pair is fully steered. On one branch its folding nodes
+sit on the tail near the supply. That branch ends near 1.02e-9 S, close to
+the pseudo-resistor's own conductance, and Newton has to jump to the branch
+where the tail sits at 1.18 V. Where that jump fails, every later step
+fails too. The comparators do not switch at the jump: on both branches OUT
+lies between the thresholds, with DISC_LO high and DISC_HI low. A found
+point has IN, the VREF filter node and OUT within a few millivolts of VREF.
+
+3. Bisection
+============
+
+Each row changes one thing in both comparators or around them, range B at
+typical. Rows marked diagnostic use ideal elements that the product cannot
+have.
+
+.. list-table:: Failed seeds with one change at a time
+   :header-rows: 1
+
+   * - Change
+     - Seeds run
+     - Failed
+   * - none (as built)
+     - 1 to 32
+     - 13, 18, 30
+   * - PMOS input pair, its tail, its bias and its folding mirrors taken out
+     - 1 to 32
+     - 3, 22, 24, 25
+   * - inputs through ideal unity buffers (diagnostic)
+     - 1 to 13, 18, 22, 24, 25, 30
+     - 8, 13
+   * - ideal buffers, and each comparator on an ideal 5 uA bias of its own
+       with the bias pin loaded by a copy of its diode (diagnostic)
+     - 8, 13
+     - none
+   * - comparators replaced by a 60-node resistor ladder behind an ideal
+       buffer (diagnostic)
+     - 8, 13, 18, 30
+     - none
+   * - comparators taken out, their bias diodes kept
+     - 13, 18, 30, 33 to 64
+     - 35
+   * - 1 GOhm from DISC_LO to ground
+     - 13, 18, 30
+     - 13
+   * - 1 TOhm from the VTH_HI pin to ground
+     - 13, 18, 30
+     - none
+   * - itl2 = 3000 instead of 1000
+     - 13, 18, 30
+     - 13, 30
+
+The earlier study's rows (hysteresis switches out: 4 of 32; cross pair out:
+3 of 32; thresholds at VDD: 2 of 32; a nodeset of OUT: 2 of 32) fit the same
+picture: every change moves the failures to other seeds, and none removes
+them.
+
+4. Cause
+========
+
+The turning point belongs to the channel, not to the comparators:
+
+- Without comparators the channel stops at the same place. Seed 35 stalls at
+  1.0138e-9 S, and seed 13 crawls to 1.0234e-9 S before it gets through.
+- With the comparators' inputs behind ideal buffers, so that no comparator
+  device sits on OUT or on the threshold pins, seed 13 stops at 1.0237e-9 S
+  exactly as it does as built.
+- A 1 TOhm resistor on the VTH_HI pin, which is driven through 1 kOhm and
+  moves by nothing measurable, turns all three failing seeds into passing
+  ones, and 1 GOhm on DISC_LO turns two of them.
+- More Newton iterations at each step do not help: with itl2 = 3000, seeds
+  13 and 30 still stop, seed 13 at the same 1.0237e-9 S.
+
+Whether Newton lands on the far branch at the turning point is therefore
+decided by rounding and by the order of the sparse matrix, which any added
+node or device changes. The comparators add nodes, so they move the odds on
+a given seed, but the channel without them fails on its own (seed 35), and
+the earlier "none of 32" was a run of good seeds.
+
+5. Fix
+======
+
+The comparator is not changed. A change to it would only move the failures
+to other seeds, which is not a fix, and its figures (hysteresis, delay,
+offset, current) stay those of the last whole run.
+
+The repair has to remove the turning point from the stepping path in the
+preamplifier or its VREF filter, which this work did not touch. Not tried
+here, and left to that block: keeping IN and the VREF filter node near VREF
+while gmin is large (both are GOhm nodes that the stepping pulls toward
+ground), or a solver setting that steps past such a point. The compensation
+plate COMP (preamp node comp) sits at exactly 0 V in every range B point
+printed here, found or held at a fixed gmin.
+
+6. Cost of the operating point
+==============================
+
+Almost all of the cost is retried gmin steps. In the nominal run of range B
+at typical, 18 of 89 steps failed, each after the full itl2 of 1000
+iterations, which is about 18,000 of the run's 20,277 iterations. Most of
+the failed steps sit at the turning point near 1.03e-9 S and at a second
+one near 6.5e-11 S. The comparators add little:
+
+.. list-table:: Operating point of range B at typical (iterations from rusage)
+   :header-rows: 1
+
+   * - Netlist, seeds
+     - Found
+     - Iterations of a found point
+     - Iterations of a failed point
+   * - as built, nominal
+     - 1 of 1
+     - 20,277 (38.9 s)
+     -
+   * - as built, seeds 1 to 32
+     - 29 of 32
+     - 16,060 to 23,762, mean 20,038
+     - 55,413 to 67,991
+   * - comparators taken out, nominal
+     - 1 of 1
+     - 21,132 (34.3 s)
+     -
+   * - comparators taken out, seeds 33 to 64
+     - 31 of 32
+     - 12,542 to 21,511, mean 16,991
+     - 60,193
+
+The two comparators alone, with OUT held by a source and each biased by an
+ideal 5 uA, found every point, but retried at least one gmin step in 39 of
+80 runs (seeds 1 to 40, OUT at 0.9 and 1.17 V, typical), so each of those
+costs about 1,000 iterations more than it needs. In the channel that is
+inside the spread over seeds.
+
+A found point took 32 to 59 s as built. The seconds depend on what else ran
+on the machine at the time, so the iterations are the figure to compare.
+With the comparator unchanged, there is no figure after a fix.
+
+7. Count over seeds
+===================
+
+`make opseeds` counts the operating points that ngspice finds in both ranges
+over mismatch seeds, with the sign-off solver options and the extracted
+core: tools/op_seeds.py runs benches/op_seeds.spice (a bench without a row)
+through `signoff sim ... op_seeds --corner C --samples 64` at each corner,
+reads every run's log and prints the count for each corner and range, the
+failed seeds, and any found point more than 50 mV from VREF or with a
+discriminator up. The bench deselects the transient fallback. A log that
+cannot be read stops the count (exit 2), and a failed point gives exit 1.
+The target is not part of `make check`. With every core it takes about 35
+minutes a corner on a loaded machine. OPSEEDS_FLAGS passes options, for
+example "--corners typical --samples 4 -j 2" for a short try (4 of 4 found
+in both ranges at typical, range B 19,066 to 20,020 iterations).
+
+The counts of the whole run, 64 seeds at each corner:
+
+.. list-table:: Operating points found, 64 seeds a corner
+   :header-rows: 1
+
+   * - Corner
+     - Range A
+     - Range B
+   * - typical
+     - TBD
+     - TBD
+   * - slow
+     - TBD
+     - TBD
+   * - fast
+     - TBD
+     - TBD
+
+8. Not run
+==========
+
+Range A was not bisected, and the bisection ran at typical only. The checks
+that follow a change to the comparator (comparator_block at three corners,
+threshold, channel at slow) were not run, because it was not changed.
