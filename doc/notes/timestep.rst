@@ -504,5 +504,9 @@ listed last in the core, which draws the mismatch anew. Every extraction
 lists the devices in another order, and each device's mismatch is a random
 draw made as the netlist is read, so a seed is another sample on each new
 core. Left open: on this core typical seed 2 has no operating point in
-range B by gmin stepping, so the sign-off runs of that sample in range B
-rest on the transient fallback. They were not run here.
+range B by gmin stepping, and the ratio bench through sign-off's sim
+command at typical, samples 1 and 2, lost sample 2 in range B as well
+(gmin and source stepping and the transient fallback failed, 'timestep too
+small'). The hold therefore cannot go into a whole run until the channel's
+operating point in range B is found on every seed, and the other sign-off
+benches were not run on this core.
