@@ -496,17 +496,24 @@ hold at slow and fast, seeds 1 to 10, but not every one at typical:
      - slow 3
 
 The hold leaves the rate of failed seeds about where it was (4 and 3 of
-32), but on other seeds. At typical seed 2 the stepping stalled at gmin = 1.08e-9 S, near the
-1.06e-9 S at which the trial's sample 5 had stalled. With the hold's gates
-tied to VSS in the same netlist, which keeps every device's mismatch draw,
-seed 2 found its point, and so did the same netlist with the hold's devices
-listed last in the core, which draws the mismatch anew. Every extraction
-lists the devices in another order, and each device's mismatch is a random
-draw made as the netlist is read, so a seed is another sample on each new
-core. Left open: on this core typical seed 2 has no operating point in
-range B by gmin stepping, and the ratio bench through sign-off's sim
-command at typical, samples 1 and 2, lost sample 2 in range B as well
-(gmin and source stepping and the transient fallback failed, 'timestep too
-small'). The hold therefore cannot go into a whole run until the channel's
-operating point in range B is found on every seed, and the other sign-off
-benches were not run on this core.
+32), but on other seeds. At typical seed 2 the stepping stalled at gmin =
+1.08e-9 S, near the 1.06e-9 S at which the trial's sample 5 had stalled.
+With the hold's gates tied to VSS in the same netlist, which keeps every
+device's mismatch draw, seed 2 found its point, and so did the same netlist
+with an ideal 1 GOhm in place of the hold (a trial only) and the same
+netlist with the hold's devices listed last in the core, which draws the
+mismatch anew. An extra 1 TOhm from COMP to VSS beside the hold changed
+nothing: seed 2 still failed. The debug output of the stepping
+(`set ngdebug`) shows non-finite iterates on this seed with and without the
+hold, as in section 4. Every extraction lists the devices in another order, and
+each device's mismatch is a random draw made as the netlist is read, so a
+seed is another sample on each new core.
+
+Left open: on this core typical seed 2 has no operating point in range B by
+gmin stepping, and the ratio bench through sign-off's sim command at
+typical, samples 1 and 2, lost sample 2 in range B as well (gmin and source
+stepping and the transient fallback failed, 'timestep too small'), where
+the same command on the core without the hold found both. The hold
+therefore cannot go into a whole run until the channel's operating point in
+range B is found on every seed, and the other sign-off benches were not run
+on this core.
