@@ -507,7 +507,10 @@ nothing: seed 2 still failed. The debug output of the stepping
 (`set ngdebug`) shows non-finite iterates on this seed with and without the
 hold, as in section 4. Every extraction lists the devices in another order, and
 each device's mismatch is a random draw made as the netlist is read, so a
-seed is another sample on each new core.
+seed is another sample on each new core. At DC the hold carries no
+current, as COMP, hold_mid and VSS sit at one potential and its gate line
+draws nothing, so it changes the stepping only through the matrix that
+ngspice factors.
 
 Left open: on this core typical seed 2 has no operating point in range B by
 gmin stepping, and the ratio bench through sign-off's sim command at
