@@ -238,21 +238,28 @@ def test_preamp_loop_without_gain_fails(tmp_path):
     assert code != 0 and "pm_deg" not in got
 
 
+SINK_LINES = ("XRSK", "XMSK", "Ip", "XMSL", "XMSO")
+
+
 def sink_gm_eff(tmp_path, current=1e-9):
-    """Transconductance of the kit's sink over its level shift at CURRENT,
-    from a DC sweep of its gate with the drain at VREF."""
+    """Transconductance of the loop stand-in's sink at CURRENT, from a DC
+    sweep of its gate with IN at VREF. The sink's lines are read from the
+    stand-in itself; a lower gate draws more current."""
     models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+    lines = open(os.path.join(CASES, "standin_docafe_loop.spice")).read().splitlines()
+    sink = [line for line in lines if line.split()[:1] and line.split()[0] in SINK_LINES]
+    assert len(sink) == len(SINK_LINES), "the loop stand-in's sink is not complete"
     work = tmp_path / "sink"
     work.mkdir()
     (work / "sink.sp").write_text("\n".join([
         "sink transconductance",
         ".lib " + os.path.join(models, "models", "cornerMOShv.lib") + " mos_tt",
-        "Vd d 0 0.9",
-        "Vg g 0 0.9",
-        "XMSK d g s 0 sg13_hv_nmos w=0.5u l=20u",
-        "XMSL s s 0 0 sg13_hv_nmos w=0.5u l=20u",
+        ".lib " + os.path.join(models, "models", "cornerRES.lib") + " res_typ",
+        "Vdd vdd 0 3.3",
+        "Vd in 0 0.9",
+        "Vg sint 0 3.3"] + sink + [
         ".control",
-        "dc vg 0.5 1.4 0.5m",
+        "dc vg 3.3 0.5 -0.5m",
         "wrdata sink.txt -i(vd)",
         ".endc",
         ".end", ""]))
@@ -263,15 +270,18 @@ def sink_gm_eff(tmp_path, current=1e-9):
     gate = [float(row[0]) for row in rows]
     drain = [float(row[1]) for row in rows]
     k = next(i for i, value in enumerate(drain) if value >= current)
-    return (drain[k + 1] - drain[k - 1]) / (gate[k + 1] - gate[k - 1])
+    return abs((drain[k + 1] - drain[k - 1]) / (gate[k + 1] - gate[k - 1]))
 
 
 def servo_expected(servo, gm_eff):
-    """Crossover and margin of Rf Gs gm_eff Rb / ((1 + s Rb Cs)(1 + s / wp))."""
+    """Crossover and margin of Rf Gs gm_eff Rb / ((1 + s Rb Cs)(1 + s / wp)(1 + s Rf Cf)),
+    with no pole wp or Cf where the case has none."""
+    pole = 2 * math.pi * servo.get("pole_hz", 1e30)
+
     def loop(f):
         s = 2j * math.pi * f
         return (servo["rf"] * servo["gs"] * gm_eff * 1e13
-                / ((1 + s * 1e13 * servo["cs"]) * (1 + s / (2 * math.pi * servo["pole_hz"]))))
+                / ((1 + s * 1e13 * servo["cs"]) * (1 + s / pole) * (1 + s * servo["rf"] * servo.get("cf", 0))))
     low, high = 1e-3, 1e6
     for _ in range(200):
         middle = math.sqrt(low * high)
@@ -413,7 +423,7 @@ def test_noise_known_answer(tmp_path):
     assert got["enc_e"] == pytest.approx(enc_b, rel=0.02)
     assert got["enc_a_e"] == pytest.approx(enc_a, rel=0.02)
     assert got["enc_r1_e"] == pytest.approx(got["enc_e"], rel=0.01)
-    for name in ["detector", "reset_b", "reset_off", "servo_sink", "servo_shift", "cancel",
+    for name in ["detector", "reset_b", "reset_off", "servo_sink", "servo_drive", "cancel",
                  "bias_core", "vref_pin"]:
         assert got[f"enc_{name}_e"] < 0.01 * got["enc_e"]
 
