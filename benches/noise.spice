@@ -76,7 +76,7 @@ foreach range 1 0
     let n_reset_off = "onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos "^2
     let n_servo_sink = "onoise_total_n.xdut.xrst.xmso.nsg13_hv_nmos "^2
     let n_servo_drive = "onoise_total_n.xdut.xrst.xmsl.nsg13_hv_nmos "^2 + "onoise_total_n.xdut.xrst.xmsk.nsg13_hv_pmos "^2
-    let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xmsp.nsg13_hv_nmos "^2 + "onoise_total_n.xdut.xrst.xmsi.nsg13_hv_pmos "^2
+    let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xmsi.nsg13_hv_pmos "^2
     let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xmsj.nsg13_hv_nmos "^2
     let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xrsk.nr1_body thermal noise"^2 + "onoise_total_n.xdut.xrst.xrsk.nr1_body 1/f noise"^2
     let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xrsk.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xdut.xrst.xrsk.nr1_end 2 resistance thermal noise"^2

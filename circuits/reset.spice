@@ -72,10 +72,11 @@ XCS   sint  sinp  cap_cmim w=103.3u l=103.3u           $ 16 pF, 0.7 % undershoot
 * ---------------------------------------------------------------- leakage sink
 * A PMOS V-to-I on rhigh, mirrored onto IN. The degeneration holds the
 * transconductance under 1/R, so that 300 nA puts the servo crossover under
-* 1 kHz (a plain sink there reached 40 kHz). The pedestal raises it at 1 nA.
+* 1 kHz (a plain sink there reached 40 kHz). A 0.6 nA pedestal sink on sd,
+* which raised the transconductance at 1 nA, left the servo with no gain
+* below 0.6 nA, and the operating point with no leakage was not found.
 XRSK  vdd   ssrc  vss   rhigh w=0.5u l=1100u           $ 3.2 MOhm, 300 nA at slow and 2.7 V with 0.3 V to spare
 XMSK  sd    sint  ssrc  ssrc sg13_hv_pmos w=8u l=2u    $ well on its source, low Vsg at 300 nA
-XMSP  sd    ibias vss   vss sg13_hv_nmos w=0.5u l=160u $ 0.6 nA pedestal
 XMSL  sd    sd    vss   vss sg13_hv_nmos w=0.5u l=20u  $ mirror diode, gm/ID 4 at 300 nA for low noise
 XMSO  in    sd    vss   vss sg13_hv_nmos w=0.5u l=20u  $ body on VSS, nothing from IN to VDD or PRE
 

@@ -238,7 +238,7 @@ def test_preamp_loop_without_gain_fails(tmp_path):
     assert code != 0 and "pm_deg" not in got
 
 
-SINK_LINES = ("XRSK", "XMSK", "Ip", "XMSL", "XMSO")
+SINK_LINES = ("XRSK", "XMSK", "XMSL", "XMSO")
 
 
 def sink_gm_eff(tmp_path, current=1e-9):

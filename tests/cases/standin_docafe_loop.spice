@@ -8,7 +8,7 @@
 * resistor standin_rf from IN to PRE stands for the reset. The servo is a
 * transconductance standin_gs from IN - PRE into standin_cs, an optional pole
 * at standin_pole_hz, and a sink of kit devices on IN built as the reset
-* cell's (PMOS V-to-I on rhigh, pedestal, NMOS mirror), so that its loop gain
+* cell's (PMOS V-to-I on rhigh, NMOS mirror), so that its loop gain
 * is standin_rf standin_gs gm_eff / s Cs.
 .subckt docafe in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd vss
 E1    n1  vss  vref in {standin_a0}
@@ -46,7 +46,6 @@ Rp    s2    sint  1k
 Cp    sint  0     {1 / (6.283185307 * 1k * standin_pole_hz)}
 XRSK  vdd   ssrc  0     rhigh w=0.5u l=1100u
 XMSK  sd    sint  ssrc  ssrc sg13_hv_pmos w=8u l=2u
-Ip    sd    0     0.6n
 XMSL  sd    sd    0     0 sg13_hv_nmos w=0.5u l=20u
 XMSO  in    sd    0     0 sg13_hv_nmos w=0.5u l=20u
 .ends standin_loop_reset

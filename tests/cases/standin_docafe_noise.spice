@@ -40,7 +40,6 @@ XMFA  0 0 0 0 sg13_hv_pmos w=1u l=1u
 XMSO  0 0 0 0 sg13_hv_nmos w=1u l=1u
 XMSL  0 0 0 0 sg13_hv_nmos w=1u l=1u
 XMSK  0 0 0 0 sg13_hv_pmos w=1u l=1u
-XMSP  0 0 0 0 sg13_hv_nmos w=1u l=1u
 XMSI  0 0 0 0 sg13_hv_pmos w=1u l=1u
 XMSJ  0 0 0 0 sg13_hv_nmos w=1u l=1u
 XRSK  0 0 0 rhigh w=1u l=10u
