@@ -312,6 +312,46 @@ def test_preamp_loop_without_servo_fails(tmp_path):
     assert code != 0 and "pm_deg" not in got and "servo_crossover_hz" not in got
 
 
+def leakage_params(case):
+    return {"standin_rf": case["rf"], "standin_cf": case["cf"], "standin_gs": case["gs"],
+            "standin_cs": case["cs"], "standin_slope_a": case["slope_a"],
+            "standin_slope_b": case["slope_b"], "standin_base": case["base"]}
+
+
+def leakage_run(tmp_path, case):
+    return run_bench(tmp_path, "leakage", recovery_wave(case["peak_a_mv"], case["bumps_a"]),
+                     recovery_wave(case["peak_b_mv"], case["bumps_b"]),
+                     standin="standin_docafe_leakage.spice", params=leakage_params(case), kit=True)
+
+
+@pytest.mark.parametrize("name", ["leakage_a_worse", "leakage_b_worse"])
+def test_leakage_known_answer(tmp_path, name):
+    case = CASE[name]
+    code, got = leakage_run(tmp_path, case)
+    # the servo holds the sink's DC current on the detector's leakage
+    change_a = 100 * ((1 + case["slope_a"] * 3e-7) / (1 + case["slope_a"] * 1e-9) - 1)
+    change_b = 100 * ((1 + case["slope_b"] * 3e-7) / (1 + case["slope_b"] * 1e-9) - 1)
+    residual_a = 100 * max(abs(height) for _, height in case["bumps_a"]) / case["peak_a_mv"]
+    residual_b = 100 * max(abs(height) for _, height in case["bumps_b"]) / case["peak_b_mv"]
+    crossover, margin = servo_expected(case, sink_gm_eff(tmp_path, 3e-7))
+    assert code == 0
+    assert got["gain_change_a_pct"] == pytest.approx(change_a, abs=0.01)
+    assert got["gain_change_b_pct"] == pytest.approx(change_b, abs=0.01)
+    assert got["gain_change_pct"] == pytest.approx(max(abs(change_a), abs(change_b)), abs=0.01)
+    assert got["baseline_shift_a_mv"] == pytest.approx(1e3 * case["base"] * 299e-9, abs=0.01)
+    assert got["baseline_shift_b_mv"] == pytest.approx(1e3 * case["base"] * 299e-9, abs=0.01)
+    for leakage in ("_1na", ""):
+        assert got[f"recovery_a{leakage}_pct"] == pytest.approx(residual_a, rel=2e-2)
+        assert got[f"recovery_b{leakage}_pct"] == pytest.approx(residual_b, rel=2e-2)
+    assert got["servo_crossover_hz"] == pytest.approx(crossover, rel=0.03)
+    assert got["servo_pm_deg"] == pytest.approx(margin, abs=1.5)
+
+
+def test_leakage_without_range_b_pulse_fails(tmp_path):
+    code, got = leakage_run(tmp_path, CASE["leakage_no_range_b_pulse"])
+    assert code != 0 and "gain_change_pct" not in got
+
+
 def startup_params(case):
     return {"standin_tau_fast": case["tau_fast_s"], "standin_tau_slow": case["tau_slow_s"],
             "standin_ptat_scale": case["ptat_scale"]}
