@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid layout layout_png rules check test signoff channel clean
+.PHONY: all gmid layout layout_png rules check test signoff channel noise_hot clean
 
 all: gmid layout
 
@@ -56,6 +56,10 @@ signoff:
 # ---------------------------------------------------------------- main job
 channel:
 	signoff sim signoff/docafe.toml channel --corner typical
+
+# range B noise at 85 C with 150 nA of leakage, for the datasheet; not a row
+noise_hot:
+	signoff sim signoff/docafe.toml noise --corner typical,slow,fast --at temp=85,leakage=150n --out build/signoff/noise_hot
 
 clean:
 	rm -rf build
