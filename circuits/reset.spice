@@ -60,7 +60,10 @@ XMGO  gsw   range_b vref  vss  sg13_hv_nmos w=2u   l=0.45u     $ parks the gates
 * output sinp stays at one level whatever the leakage, and a low sint turns
 * the sink off. With the capacitor on a plain output node, the operating-point
 * search, which pulls every high-impedance node towards VSS, started from a
-* fully-on sink and failed in range A at fast.
+* fully-on sink and failed in range A at fast. With little or no leakage the
+* servo can ask for less than no sink, and sint then rests on VDD. XMSG holds
+* sinp a threshold below smir there: without it sinp fell to the tail, and at
+* slow no operating point was found below 100 pA of leakage.
 XMSA  smir  in    stail vss sg13_hv_nmos w=0.5u l=40u  $ IN side, 25 pA
 XMSB  sinp  pre   stail vss sg13_hv_nmos w=0.5u l=40u  $ PRE side
 XMSC  smir  smir  vdd   vdd sg13_hv_pmos w=1u   l=40u  $ mirror diode, long for a small offset
@@ -68,6 +71,7 @@ XMSD  sinp  smir  vdd   vdd sg13_hv_pmos w=1u   l=40u  $ mirror output
 XMSI  sint  sinp  vdd   vdd sg13_hv_pmos w=20u  l=2u   $ holds sinp near smir
 XMSJ  sint  ibias vss   vss sg13_hv_nmos w=1u   l=8u   $ 25 nA, right-half-plane zero near 7 kHz
 XCS   sint  sinp  cap_cmim w=103.3u l=103.3u           $ 16 pF, 0.7 % undershoot at 300 nA
+XMSG  vdd   smir  sinp  vss sg13_hv_nmos w=0.5u l=20u  $ off in regulation, catches sinp on the rail
 
 * ---------------------------------------------------------------- leakage sink
 * A PMOS V-to-I on rhigh, mirrored onto IN. The degeneration holds the
@@ -76,7 +80,7 @@ XCS   sint  sinp  cap_cmim w=103.3u l=103.3u           $ 16 pF, 0.7 % undershoot
 * which raised the transconductance at 1 nA, left the servo with no gain
 * below 0.6 nA, and the operating point with no leakage was not found.
 XRSK  vdd   ssrc  vss   rhigh w=0.5u l=1100u           $ 3.2 MOhm, 300 nA at slow and 2.7 V with 0.3 V to spare
-XMSK  sd    sint  ssrc  ssrc sg13_hv_pmos w=8u l=2u    $ well on its source, low Vsg at 300 nA
+XMSK  sd    sint  ssrc  ssrc sg13_hv_pmos w=2u l=8u    $ well on its source; 4 pA at Vsg = 0 and 85 C
 XMSL  sd    sd    vss   vss sg13_hv_nmos w=0.5u l=20u  $ mirror diode, gm/ID 4 at 300 nA for low noise
 XMSO  in    sd    vss   vss sg13_hv_nmos w=0.5u l=20u  $ body on VSS, nothing from IN to VDD or PRE
 
