@@ -17,8 +17,8 @@ XMR3  bref   ibias  vss   vss sg13_hv_nmos w=10u  l=2u   $ 1 uA into the buffer 
 XMP0  sref   sref   vdd   vdd sg13_hv_pmos w=4u   l=2u   $ weak-inversion diode
 XMP1  nref   sref   vdd   vdd sg13_hv_pmos w=4u   l=2u   $ 5 nA copy
 XMN0  nref   nref   vss   vss sg13_hv_nmos w=4u   l=2u   $ servo tail diode
-XMNT  stail  nref   vss   vss sg13_hv_nmos w=0.5u l=25u  $ 50 pA tail, W/L 1/100 of the diode
-XMNB  boost  nref   vss   vss sg13_hv_nmos w=1.2u l=2u   $ 1.5 nA more while SETTLE is high
+XMNT  stail  nref   vss   vss sg13_hv_nmos w=0.5u l=25u  $ 80 pA tail at typical, W/L 1/100 of the diode
+XMNB  boost  nref   vss   vss sg13_hv_nmos w=1.2u l=2u   $ 30 times the tail more while SETTLE is high
 XMNS  stail  settle boost vss sg13_hv_nmos w=1u   l=0.45u $ SETTLE switch
 XMP2  bref   bref   vdd   vdd sg13_hv_pmos w=10u  l=2u   $ buffer tail diode
 XMP3  btail  bref   vdd   vdd sg13_hv_pmos w=5u   l=2u   $ 0.5 uA buffer tail
@@ -64,13 +64,13 @@ XMGO  gsw   range_b vref  vss  sg13_hv_nmos w=2u   l=0.45u     $ parks the gates
 * servo can ask for less than no sink, and sint then rests on VDD. XMSG holds
 * sinp a threshold below smir there: without it sinp fell to the tail, and at
 * slow no operating point was found below 100 pA of leakage.
-XMSA  smir  in    stail vss sg13_hv_nmos w=0.5u l=40u  $ IN side, 25 pA
+XMSA  smir  in    stail vss sg13_hv_nmos w=0.5u l=40u  $ IN side, 40 pA at typical
 XMSB  sinp  pre   stail vss sg13_hv_nmos w=0.5u l=40u  $ PRE side
 XMSC  smir  smir  vdd   vdd sg13_hv_pmos w=1u   l=40u  $ mirror diode, long for a small offset
 XMSD  sinp  smir  vdd   vdd sg13_hv_pmos w=1u   l=40u  $ mirror output
-XMSI  sint  sinp  vdd   vdd sg13_hv_pmos w=20u  l=2u   $ holds sinp near smir
-XMSJ  sint  ibias vss   vss sg13_hv_nmos w=1u   l=8u   $ 25 nA, right-half-plane zero near 7 kHz
-XCS   sint  sinp  cap_cmim w=103.3u l=103.3u           $ 16 pF, 0.7 % undershoot at 300 nA
+XMSI  sint  sinp  vdd   vdd sg13_hv_pmos w=5u   l=0.5u $ gain near 200, holds sinp near smir
+XMSJ  sint  ibias vss   vss sg13_hv_nmos w=1u   l=8u   $ 35 nA at typical, right-half-plane zero near 9 kHz
+XCS   sint  sinp  cap_cmim w=103.3u l=103.3u           $ 16 pF, 0.6 % undershoot at 300 nA
 XMSG  vdd   smir  sinp  vss sg13_hv_nmos w=0.5u l=20u  $ off in regulation, catches sinp on the rail
 
 * ---------------------------------------------------------------- leakage sink

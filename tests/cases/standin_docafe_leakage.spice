@@ -37,7 +37,7 @@ Rb    s1    vb    1e13
 Vb    vb    0     2.9
 Bs    sint  0     V = min(max(v(s1), 0), 3.3)
 XRSK  vdd   ssrc  0     rhigh w=0.5u l=1100u
-XMSK  sd    sint  ssrc  ssrc sg13_hv_pmos w=8u l=2u
+XMSK  sd    sint  ssrc  ssrc sg13_hv_pmos w=2u l=8u
 XMSL  sd    sd    0     0 sg13_hv_nmos w=0.5u l=20u
 Vsk   in    drain 0
 XMSO  drain sd    0     0 sg13_hv_nmos w=0.5u l=20u

@@ -45,7 +45,7 @@ Bs    s2    0     V = min(max(v(s1), 0), 3.3)
 Rp    s2    sint  1k
 Cp    sint  0     {1 / (6.283185307 * 1k * standin_pole_hz)}
 XRSK  vdd   ssrc  0     rhigh w=0.5u l=1100u
-XMSK  sd    sint  ssrc  ssrc sg13_hv_pmos w=8u l=2u
+XMSK  sd    sint  ssrc  ssrc sg13_hv_pmos w=2u l=8u
 XMSL  sd    sd    0     0 sg13_hv_nmos w=0.5u l=20u
 XMSO  in    sd    0     0 sg13_hv_nmos w=0.5u l=20u
 .ends standin_loop_reset
