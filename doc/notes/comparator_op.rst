@@ -228,3 +228,31 @@ The counts of the whole run, 64 seeds at each corner:
 Range A was not bisected, and the bisection ran at typical only. The checks
 that follow a change to the comparator (comparator_block at three corners,
 threshold, channel at slow) were not run, because it was not changed.
+
+9. The VREF filter node held during the transients' operating point
+===================================================================
+
+The counts above leave about one operating point in twenty unfound, on
+seeds that move with every change to the netlist, and the sign-off seeds
+are no exception: after the compensation-plate hold and the merged fingers,
+`make opseeds` with 10 seeds lost slow seed 6 in range B, and after the new
+leakage servo slow seed 8 in range A, while the other 58 points of each run
+were found. Every lost point is a voided run of a sign-off row.
+
+The VREF filter node is one of the two nodes that the stepping drags
+through the turning point, and it is the one whose value is known: it sits
+behind 0.6 to 1.1 GOhm and carries no DC current, so its operating point is
+the pin's 0.9 V less far under a millivolt. The channel benches that run
+a transient therefore hold it there with `.ic v(xdut.xpre.vrf)=0.9`, which
+ngspice applies while it finds the transient's operating point and releases
+at the first time step. On slow seed 8 in range A (the `make opseeds` deck
+with its `op` replaced by a 1 ns transient) the point was then found, where
+the free point was not. On slow seed 1, found both ways, the held point put
+IN, PRE and OUT within 0.07 mV and the servo integrator within 0.02 mV of
+the free one, and the free VREF filter node sat 0.07 mV above the pin.
+
+The hold is no repair of the stepping: `.op`, `.ac` and `.noise` do not
+apply it, the noise and loop benches and `make opseeds` still take the free
+point, and the turning point itself belongs in the drawn preamplifier,
+which was not changed for it. The channel start-up bench, which ramps the
+supply from zero, does not hold the node.
