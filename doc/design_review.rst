@@ -400,3 +400,62 @@ run" is the clean-clone `.ci/run` recorded in the README.
      - doc/notes/overload.rst: range B dead time 296 / 626 us after 100 fC
        and 1505 / 2861 us after 400 fC at typical / slow; range A reset
        current 2.69 / 1.00 nA, full-scale rate 6.7 / 2.5 kHz.
+   * - E2
+     - At 85 C the specification's diode leaks 150 to 300 nA; at 150 nA the
+       servo integrator sat at VDD and the channel was dead at fast.
+     - Channel dead at 85 C
+     - Miller integrator driving a PMOS V-to-I stage on 3.2 MOhm of rhigh,
+       mirrored onto IN by long NMOS with bodies on VSS (reset.spice,
+       doc/notes/leakage.rst).
+     - Project row leakage (benches/leakage.spice, 300 nA at 85 C and 2.7 V
+       on each process corner): larger gain change 0.0024 to 0.022 % in
+       single runs; whole run in the README.
+   * - F1
+     - A plain sink that carries 300 nA puts the servo crossover near 40 kHz,
+       next to the reset pole.
+     - Breaks recovery and margin at high leakage
+     - The degeneration holds the sink's transconductance under 1/R.
+     - leakage prints servo_cross and servo_phase at 300 nA in range B:
+       247 to 492 Hz, about 80 degrees of margin (single runs).
+   * - F2
+     - Leakage follows temperature, not the process corner.
+     - A typical part dead at 85 C
+     - The row runs at 85 C and 2.7 V on every process corner
+       (at = {temp = [85], vdd = 2.7}).
+     - As E2.
+   * - E3
+     - The range B operating point fails gmin stepping on about one seed in
+       ten, and the failure silently became a transient fallback.
+     - Sign-off depends on the seed
+     - The fallback is deselected in [spice] init (optran 0 1 1 0 10u 0),
+       so a failed point voids the run. The comparator was bisected on the
+       failing seeds (doc/notes/comparator_op.rst): the turning point
+       belongs to the preamplifier's input pair and VREF filter near
+       1e-9 S, not to the comparator, which is unchanged. The transient
+       benches hold the VREF filter node at the pin while their point is
+       found (section 9 of that note). The repair in the drawn
+       preamplifier is not done.
+     - `make opseeds` (tools/op_seeds.py, benches/op_seeds.spice): 10
+       seeds at each corner on the landed netlist lost one point of 60;
+       the 64-seed count is listed in signoff/pending (operating_point,
+       operating_point_count).
+   * - F4
+     - A nodeset on OUT or thresholds at VDD still failed 2 of 32 seeds.
+     - The suggested nodeset does not cure E3
+     - Bisection as E3; a changed seed was not used.
+     - doc/notes/comparator_op.rst, sections 3 and 4.
+   * - E6
+     - In range B the 4 pF compensation plate floated on an off switch: the
+       start-up run at fast crawled for 16 minutes, and the plate's charge
+       would land on OUTA at the first change to range A.
+     - Undefined state; CI time
+     - A weak-inversion pseudo-resistor of 0.45 to 1.8 GOhm over corners,
+       with its own replica, holds the plate at VSS in range B, drawn at
+       the end of the core's top row (preamp.spice, layout/preamp.py).
+     - Range B start-up at fast: 8,708 time points and 208,095 Newton
+       iterations against 24,055 and 802,968 (doc/notes/timestep.rst,
+       section 8); DRC, LVS and drawn_gain_ratio in signoff/preamp.toml.
+       After a power-up in range B the plate still rises with OUTA and
+       comes down at the hold's saturation current, so a change to range A
+       within 45 ms (fast) to 0.7 s (slow) of power-up still moves its
+       charge; the range change run of S3 is pending.

@@ -3,14 +3,17 @@
 Docafe is a two-range charge-sensitive alpha front end for a radon monitor chip
 on IHP SG13G2. A reverse-biased silicon PIN diode (10 pF, 1 nA) feeds a
 folded-cascode charge preamplifier with a compensated continuous reset and a
-leakage servo, a pole-zero-cancelled CR-RC shaper built around a two-stage
+leakage servo that sinks up to 300 nA (the diode's leakage at 85 C), a
+pole-zero-cancelled CR-RC shaper built around a two-stage
 Miller gain stage, and two continuous-time comparators, all fed by a PTAT
 bias. Range A covers 0 to 400 fC at 3.5 mV/fC and range B 0 to 40 fC at
 35 mV/fC, selected by the RANGE_B pin; the SETTLE pin speeds up the servo and
 shorts the VREF filter after power-up and range changes. Every block is a
 SPICE subcircuit on sg13_hv MOS, rhigh and cap_cmim, sized from gm/ID tables
 that `make gmid` sweeps in ngspice. The preamplifier core is drawn
-(layout/preamp.py), and every channel row runs on its extracted netlist.
+(layout/preamp.py), and every channel row runs on its extracted netlist,
+with the parallel fingers that Magic writes one by one merged into one
+instance each (tools/merge_fingers.py).
 
 The Verilog-A model, the spectrum run, the event-counting logic and the
 datasheet are not built yet (signoff/pending).
@@ -24,7 +27,7 @@ The channel is built from six cells, which circuits/docafe.spice connects.
   detector ── IN ──┬──[ Cf units 2 / 20 x 0.1 pF, drawn array ]──┐        │
   (10 pF, 1 nA)    ├──[ Mf units 2 / 20, wells on VREF ]─────────┤ reset  │
                    │   gate line: replica, follower, 20 pF       │        │
-                   │   leakage servo: NMOS pair, 5 pF, sink      │        │
+                   │   servo: NMOS pair, Miller 16 pF, V-to-I    │        │
                    └─(-)[ folded cascode ]─[ follower ]── PRE ──[ Cd || Mz ]──[ R1 ]──┬─(-)[ gain_ota ]──┬── OUT
   VREF ──[ pseudo-R 0.6 GOhm, 12 pF ]──(+)  preamp              shaper               │  (+) VREF        │
           (shorted while SETTLE is high)                                             └──[ R2 || C2 ]────┤
