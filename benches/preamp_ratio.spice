@@ -24,9 +24,6 @@ Xbias ib_pre ib_rst ib_flt ib_ota ib_cmp_lo ib_cmp_hi vdd 0 bias
 Xpre  in pre prea vref settle range_b ib_pre ib_flt vdd 0 preamp
 Xrst  in pre prea vref settle range_b ib_rst vg vdd 0 reset
 Xdet  in detector
-* VREF filter node held at the pin while the operating point is found
-* (doc/notes/comparator_op.rst, section 9)
-.ic v(xpre.vrf)=0.9
 Vota  ib_ota    0 0
 Vclo  ib_cmp_lo 0 0
 Vchi  ib_cmp_hi 0 0
@@ -54,20 +51,20 @@ foreach range 0 1
     alterparam q_event = 100
   end
   reset
-  tran 10n 3.2u 0 5n
-  * The transient's first point is its operating point. IN from VREF, PRE
-  * from IN and the reset gate line from its replica, in mV. The servo's and
-  * the gate buffer's offsets reach 10 mV at 4 sigma, and an unsettled point
-  * is 50 mV off or more.
-  let in_off_mv = 1000 * (v(in)[0] - v(vref)[0])
-  let pre_off_mv = 1000 * (v(pre)[0] - v(in)[0])
-  let vg_off_mv = 1000 * (v(vg)[0] - v(xrst.vgref)[0])
+  op
+  * IN from VREF, PRE from IN and the reset gate line from its replica, in
+  * mV. The servo's and the gate buffer's offsets reach 10 mV at 4 sigma, and
+  * an unsettled point is 50 mV off or more.
+  let in_off_mv = 1000 * (v(in) - v(vref))
+  let pre_off_mv = 1000 * (v(pre) - v(in))
+  let vg_off_mv = 1000 * (v(vg) - v(xrst.vgref))
   echo "preamp_ratio: range_b $range, offsets IN $&in_off_mv mV, PRE $&pre_off_mv mV, gate line $&vg_off_mv mV"
   let op_bad = (abs(in_off_mv) gt 5) or (abs(pre_off_mv) gt 15) or (abs(vg_off_mv) gt 15)
   if op_bad
     echo "preamp_ratio: operating point off (IN over 5 mV from VREF, PRE or the gate line over 15 mV off)"
     quit 1
   end
+  tran 10n 3.2u 0 5n
   if time[length(time) - 1] lt 3.2e-6 * 0.999
     echo "preamp_ratio: transient stopped early"
     quit 1

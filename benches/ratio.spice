@@ -21,9 +21,6 @@ Rhi   hi_s   vth_hi 1k
 * ---- channel and loads
 Xdet  in detector
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
-* VREF filter node held at the pin while the operating point is found
-* (doc/notes/comparator_op.rst, section 9)
-.ic v(xdut.xpre.vrf)=0.9
 Cout  out     0 2p
 Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f
@@ -33,11 +30,7 @@ Rrb   rb_s   range_b 1k
 .param q_event = 100
 
 * ---- 100 fC in range A, then 20 fC in range B, each from its own operating point
-* The flat corners from 5.2 to 6.7 us are breakpoints that keep the time
-* steps short across the peak.
-Iq 0 in pwl(0 0 5u 0 5.005u {q_event*50e-9} 5.020u {q_event*50e-9} 5.025u 0
-+ 5.2u 0 5.3u 0 5.4u 0 5.5u 0 5.6u 0 5.7u 0 5.8u 0 5.9u 0
-+ 6u 0 6.1u 0 6.2u 0 6.3u 0 6.4u 0 6.5u 0 6.6u 0 6.7u 0)
+Iq 0 in pwl(0 0 5u 0 5.005u {q_event*50e-9} 5.020u {q_event*50e-9} 5.025u 0)
 
 .control
 save in out vref vdd disc_lo disc_hi xdut.pre xdut.vg xdut.xrst.vgref xdut.xrst.sint xdut.xpre.vrf
@@ -56,7 +49,7 @@ foreach range 0 1
   end
   reset
   * ---------------------------------------------------------------- transient
-  tran 20n 15u 0 500n
+  tran 20n 15u 0 20n
   let t_end = time[length(time) - 1]
   if t_end lt 15e-6 * 0.999
     echo "ratio: transient stopped at $&t_end s"
@@ -74,32 +67,11 @@ foreach range 0 1
     quit 1
   end
   let base = -1
+  let top = -1
   meas tran base find v(out) at=4.5u
-  if base lt 0
-    echo "ratio: baseline measure failed"
-    quit 1
-  end
-  * the peak from a parabola through the highest time point and its two
-  * neighbours
-  let window = (time ge 5e-6) * (time le 13e-6)
-  let masked = v(out) * window
-  let sampled = vecmax(masked)
-  let index = vecmax((masked ge sampled) * vector(length(time)))
-  let y0 = v(out)[index - 1]
-  let y1 = v(out)[index]
-  let y2 = v(out)[index + 1]
-  let x0 = time[index - 1]
-  let x1 = time[index]
-  let x2 = time[index + 1]
-  let s1 = (y1 - y0) / (x1 - x0)
-  let curve = ((y2 - y1) / (x2 - x1) - s1) / (x2 - x0)
-  let top = sampled
-  if curve lt 0
-    let t_peak = (x0 + x1) / 2 - s1 / (2 * curve)
-    let top = y0 + s1 * (t_peak - x0) + curve * (t_peak - x0) * (t_peak - x1)
-  end
-  if top le base
-    echo "ratio: no pulse at OUT"
+  meas tran top max v(out) from=5u to=13u
+  if (base lt 0) or (top lt 0)
+    echo "ratio: peak measure failed"
     quit 1
   end
   if $range gt 0

@@ -34,9 +34,6 @@ Rlo     lo_s    vth_lo  1k
 Rhi     hi_s    vth_hi  1k
 Xdet    in detector
 Xdut    in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
-* VREF filter node held at the pin while the operating point is found
-* (doc/notes/comparator_op.rst, section 9)
-.ic v(xdut.xpre.vrf)=0.9
 Cout    out     0 2p
 Clo     disc_lo 0 50f
 Chi     disc_hi 0 50f

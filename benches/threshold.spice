@@ -52,9 +52,6 @@ Rhi   hi_s   vth_hi 1k
 * ---- channel and loads
 Xdet  in detector
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
-* VREF filter node held at the pin while the operating point is found
-* (doc/notes/comparator_op.rst, section 9)
-.ic v(xdut.xpre.vrf)=0.9
 Cout  out     0 2p
 Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f

@@ -53,10 +53,7 @@ XMP12 out    out_b  vdd    vdd    sg13_hv_pmos w=4u   l=0.45u       $ twice the 
 * output's own 1 ns edge. Driven straight from the outputs, the loop closed
 * within one simulator time step: 28 of 72 runs of 200 shaped pulses through
 * the comparator alone stopped where it switched, with no finite solution
-* (doc/notes/timestep.rst); with this lag, 1 of 72 did. The sink node
-* between the switches had only its junctions, about 1 fF, and a recovery
-* transient on 1 us steps still stopped there at slow as a comparator
-* released; with 50 fF of MIM on it the same run went through.
+* (doc/notes/timestep.rst); with this lag, 1 of 72 did.
 XMN13 hyst   ibias  vss    vss    sg13_hv_nmos w=0.5u l=5u          $ 1/36 of ibias (0.14 uA), 3 to 5 mV of hysteresis
 XMN14 sum_b  gsw_b  hyst   vss    sg13_hv_nmos w=0.5u l=0.45u       $ switch
 XMN15 sum_a  gsw_a  hyst   vss    sg13_hv_nmos w=0.5u l=0.45u       $ switch
@@ -64,7 +61,6 @@ XRH1  out    gsw_b  vss    rhigh        w=0.5u l=368u               $ 1 MOhm, 13
 XCH1  gsw_b  vss    cap_cmim     w=11.5u l=11.5u                    $ 200 fF, 0.2 us with XRH1
 XRH2  out_b  gsw_a  vss    rhigh        w=0.5u l=368u               $ as XRH1
 XCH2  gsw_a  vss    cap_cmim     w=11.5u l=11.5u                    $ as XCH1
-XCHY  hyst   vss    cap_cmim     w=5.77u l=5.77u                    $ 50 fF on the sink node
 
 * ---- estimated wire loads (remove when drawn)
 C1  sum_a  vss  10f

@@ -63,20 +63,6 @@ XCCB  outa   vss  cap_cmim w=16.3u l=16.3u  $ 0.4 pF, range B
 XCCA  outa   comp cap_cmim w=51.6u l=51.6u  $ 4 pF, range A
 XMSC  comp   range_a vss vss sg13_hv_nmos w=10u l=0.45u  $ compensation switch
 
-* ---------------------------------------------------------------- plate hold
-* In range B the plate COMP would hang on the open switch alone: a power-up
-* charged it through the 4 pF, and only the switch's leakage let it down. A
-* weak-inversion pseudo-resistor holds it at VSS instead, 0.9 GOhm at
-* typical (1.8 at slow, 0.45 at fast, as it follows the preamp's bias
-* current). With the 4 pF its corner lies near 40 Hz, far below the loop's.
-* The hold is split so that only a short piece sits on COMP. The models are
-* quasi-static, and as one 128 um device its channel put 10.6 fF on COMP,
-* which cost range B 1.8 % of its crossover.
-XMHP  hold     pbias vdd      vdd sg13_hv_pmos w=0.5u l=10u   $ 0.22 uA, stays up while gmin is stepped
-XMHQ  hold     hold  vss      vss sg13_hv_nmos w=100u l=4u    $ replica, 6,400 times the hold's W/L
-XMHR  comp     hold  hold_mid vss sg13_hv_nmos w=0.5u l=8u    $ hold, 56 MOhm of it next to COMP
-XMHS  hold_mid hold  vss      vss sg13_hv_nmos w=0.5u l=120u  $ hold, Ut over 29 pA at typical for both
-
 * ---------------------------------------------------------------- follower
 XMSF  vdd    outa  pre vss sg13_hv_nmos w=100u l=0.5u ng=10  $ gm 2 mS into Cd and Cf, low Vgs for headroom
 XMSB  pre    ibias vss vss sg13_hv_nmos w=50u  l=4u  ng=2  $ 100 uA follower sink

@@ -101,10 +101,6 @@ TOP_ROW = [
     ("MPC0", "p", ("2u", "2.5u", 1), "pcas pcas vdd vdd"),
     ("MRP", "p", ("2u", "0.4u", 1), "range_a range_b vdd vdd"),
     ("MRT", "p", ("0.5u", "55u", 1), "pbf vss pbias vdd"),
-    ("MHR", "n", ("0.5u", "8u", 1), "hold_mid hold comp vss"),
-    ("MHS", "n", ("0.5u", "120u", 1), "vss hold hold_mid vss"),
-    ("MHQ", "n", ("100u", "4u", 4), "hold hold vss vss"),
-    ("MHP", "p", ("0.5u", "10u", 1), "hold pbias vdd vdd"),
 ]
 BOTTOM_ROW = [
     ("MRN", "n", ("1u", "0.45u", 1), "range_a range_b vss vss"),
@@ -549,8 +545,8 @@ def build(pcells, out):
     # ---------------------------------------------------------------- bottom row
     nets_seen = sorted({net for _, net, _, _ in chip.stubs} | {net for net, _, _ in m4_stubs})
     order = ["vdd", "range_a", "range_b", "settle", "prea", "pre", "comp", "outa", "mirror", "load1", "load2",
-             "pcas", "ncas", "hold", "hold_mid", "pbias", "pbf", "tail", "fold1", "fold2", "ibias", "ib_flt", "vrf",
-             "vrfs", "vref", "vss"]
+             "pcas", "ncas", "pbias", "pbf", "tail", "fold1", "fold2", "ibias", "ib_flt", "vrf", "vrfs", "vref",
+             "vss"]
     missing = set(nets_seen) - set(order)
     if missing:
         raise SystemExit(f"preamp: no track for {sorted(missing)}")
