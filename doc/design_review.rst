@@ -339,7 +339,12 @@ The review of the drawn core reran the whole CI on a clean clone, read the
 netlists, benches and the extracted core's couplings, and ran the channel
 beyond its benches. A second reading of its repairs (F1 to F5) sharpened
 them. Figures below come from the runs named in the last column; "whole
-run" is the clean-clone `.ci/run` recorded in the README.
+run" is the clean-clone `.ci/run` recorded in the README. Three repairs
+(the leakage servo of E2, the plate hold of E6 and the merged fingers of E1)
+were built and met their own figures in single runs, but each changed the
+netlist, so that the kit drew every sample's mismatch anew, and a whole run
+with them lost sign-off operating points at slow (E3). They are not landed
+and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -357,19 +362,21 @@ run" is the clean-clone `.ci/run` recorded in the README.
      - Nothing lands on a 2-core machine
      - The threshold search runs in one transient from one operating point,
        stopped and resumed between passes (doc/notes/threshold_search.rst).
-       Channel benches simulate Magic's netlist of the core with its
-       parallel fingers merged (tools/merge_fingers.py, 115 MOS instances
-       written as 33). Recovery and ratio take long steps with breakpoints
-       across the peak and read it from a parabola. Locked samples, corners
-       and limits unchanged.
-     - CPU and wall time of the clean-clone `.ci/run`, with the per-bench
-       sums, in the README.
+       Merging the core's parallel fingers (tools/merge_fingers.py, 115 MOS
+       instances written as 33, a third off each channel simulation) and
+       longer steps in recovery and ratio were built but are held back with
+       the netlist changes above. Locked samples, corners and limits
+       unchanged.
+     - CPU and wall time of the whole run, with the per-bench sums, in the
+       README; still over 150 CPU-minutes, listed in signoff/pending
+       (ci_time).
    * - F3
      - The old search stops after seven passes whatever its bracket, so it
        is no reference as it stands.
      - E1's accuracy check unsound
      - The old search run to 0.1 fC brackets (14 passes at most, 20 ns
-       steps) on the same ten seeds at slow and at fast.
+       steps) on the same ten seeds at slow and at fast, on the landed
+       netlist.
      - doc/notes/threshold_search.rst, section 3: the new method within
        0.08 fC on the low comparator and 0.20 fC on the high one on all 20
        samples (0.25 fC asked).
@@ -382,6 +389,48 @@ run" is the clean-clone `.ci/run` recorded in the README.
        milliseconds (passes 66 us apart read up to 0.28 fC off). Recovery
        and ratio keep one operating point a range.
      - As F3.
+   * - E2
+     - At 85 C the specification's diode leaks 150 to 300 nA; at 150 nA the
+       servo integrator sat at VDD and the channel was dead at fast.
+     - Channel dead at 85 C
+     - Built: a Miller integrator driving a PMOS V-to-I stage on 3.2 MOhm of
+       rhigh, mirrored onto IN (doc/notes/leakage.rst). Not landed: the
+       recovery bench at slow lost its operating point with it.
+     - Single runs of its leakage bench at 85 C and 2.7 V: larger gain
+       change 0.0024 to 0.022 % on tt, ss and ff. Listed in
+       signoff/pending (leakage).
+   * - F1
+     - A plain sink that carries 300 nA puts the servo crossover near 40 kHz,
+       next to the reset pole.
+     - Breaks recovery and margin at high leakage
+     - The degeneration held the sink's transconductance under 1/R.
+     - Single runs: 247 to 492 Hz and about 80 degrees at 300 nA. Not landed,
+       as E2.
+   * - F2
+     - Leakage follows temperature, not the process corner.
+     - A typical part dead at 85 C
+     - The row ran at 85 C and 2.7 V on every process corner.
+     - As E2.
+   * - E3
+     - The range B operating point fails gmin stepping on about one seed in
+       ten, and the failure silently became a transient fallback.
+     - Sign-off depends on the seed
+     - The fallback is deselected in [spice] init (optran 0 1 1 0 10u 0),
+       so a failed point voids the run. The comparator was bisected on the
+       failing seeds (doc/notes/comparator_op.rst): the turning point
+       belongs to the preamplifier's input pair and VREF filter near
+       1e-9 S, not to the comparator, which is unchanged. Holding the VREF
+       filter node during the transients' operating points was tried and
+       not kept (section 9 of that note). The repair in the drawn
+       preamplifier is not done.
+     - `make opseeds` on the landed netlist, 64 seeds, both ranges, three
+       corners: 377 of 384 points found, every sign-off seed among them.
+       Listed in signoff/pending (operating_point).
+   * - F4
+     - A nodeset on OUT or thresholds at VDD still failed 2 of 32 seeds.
+     - The suggested nodeset does not cure E3
+     - Bisection as E3; a changed seed was not used.
+     - doc/notes/comparator_op.rst, sections 3 and 4.
    * - E4
      - drawn_gain_ratio at PRE, 1 us after the step, read 9.66 to 9.76
        while the ratio at OUT read 10.02 to 10.09.
@@ -397,65 +446,20 @@ run" is the clean-clone `.ci/run` recorded in the README.
        time and full-scale rate not stated.
      - Not stated
      - benches/overload.spice and `make overload` (outside CI).
-     - doc/notes/overload.rst: range B dead time 296 / 626 us after 100 fC
-       and 1505 / 2861 us after 400 fC at typical / slow; range A reset
-       current 2.69 / 1.00 nA, full-scale rate 6.7 / 2.5 kHz.
-   * - E2
-     - At 85 C the specification's diode leaks 150 to 300 nA; at 150 nA the
-       servo integrator sat at VDD and the channel was dead at fast.
-     - Channel dead at 85 C
-     - Miller integrator driving a PMOS V-to-I stage on 3.2 MOhm of rhigh,
-       mirrored onto IN by long NMOS with bodies on VSS (reset.spice,
-       doc/notes/leakage.rst).
-     - Project row leakage (benches/leakage.spice, 300 nA at 85 C and 2.7 V
-       on each process corner): larger gain change 0.0024 to 0.022 % in
-       single runs; whole run in the README.
-   * - F1
-     - A plain sink that carries 300 nA puts the servo crossover near 40 kHz,
-       next to the reset pole.
-     - Breaks recovery and margin at high leakage
-     - The degeneration holds the sink's transconductance under 1/R.
-     - leakage prints servo_cross and servo_phase at 300 nA in range B:
-       247 to 492 Hz, about 80 degrees of margin (single runs).
-   * - F2
-     - Leakage follows temperature, not the process corner.
-     - A typical part dead at 85 C
-     - The row runs at 85 C and 2.7 V on every process corner
-       (at = {temp = [85], vdd = 2.7}).
-     - As E2.
-   * - E3
-     - The range B operating point fails gmin stepping on about one seed in
-       ten, and the failure silently became a transient fallback.
-     - Sign-off depends on the seed
-     - The fallback is deselected in [spice] init (optran 0 1 1 0 10u 0),
-       so a failed point voids the run. The comparator was bisected on the
-       failing seeds (doc/notes/comparator_op.rst): the turning point
-       belongs to the preamplifier's input pair and VREF filter near
-       1e-9 S, not to the comparator, which is unchanged. The transient
-       benches hold the VREF filter node at the pin while their point is
-       found (section 9 of that note). The repair in the drawn
-       preamplifier is not done.
-     - `make opseeds` (tools/op_seeds.py, benches/op_seeds.spice): 10
-       seeds at each corner on the landed netlist lost one point of 60;
-       the 64-seed count is listed in signoff/pending (operating_point,
-       operating_point_count).
-   * - F4
-     - A nodeset on OUT or thresholds at VDD still failed 2 of 32 seeds.
-     - The suggested nodeset does not cure E3
-     - Bisection as E3; a changed seed was not used.
-     - doc/notes/comparator_op.rst, sections 3 and 4.
+     - doc/notes/overload.rst: range B dead time 155 to 626 us after 100 fC
+       and 698 to 2861 us after 400 fC over the corners; range A reset
+       current 1.00 to 6.35 nA, full-scale rate 2.5 to 15.9 kHz, the lower
+       figures at slow.
    * - E6
      - In range B the 4 pF compensation plate floated on an off switch: the
        start-up run at fast crawled for 16 minutes, and the plate's charge
        would land on OUTA at the first change to range A.
      - Undefined state; CI time
-     - A weak-inversion pseudo-resistor of 0.45 to 1.8 GOhm over corners,
-       with its own replica, holds the plate at VSS in range B, drawn at
-       the end of the core's top row (preamp.spice, layout/preamp.py).
-     - Range B start-up at fast: 8,708 time points and 208,095 Newton
-       iterations against 24,055 and 802,968 (doc/notes/timestep.rst,
-       section 8); DRC, LVS and drawn_gain_ratio in signoff/preamp.toml.
-       After a power-up in range B the plate still rises with OUTA and
-       comes down at the hold's saturation current, so a change to range A
-       within 45 ms (fast) to 0.7 s (slow) of power-up still moves its
-       charge; the range change run of S3 is pending.
+     - Built and drawn: a weak-inversion pseudo-resistor of 0.45 to
+       1.8 GOhm over corners, with its own replica, holding the plate at VSS
+       in range B. DRC, LVS and drawn_gain_ratio passed with it (9.66 to
+       9.75 over three samples a corner). Not landed: typical seed 2 lost
+       its range B operating point on the new core.
+     - Range B start-up at fast with the hold: 8,708 time points and
+       208,095 Newton iterations against 24,055 and 802,968. Listed in
+       signoff/pending (plate_hold).

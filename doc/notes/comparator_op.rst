@@ -204,7 +204,11 @@ minutes a corner on a loaded machine. OPSEEDS_FLAGS passes options, for
 example "--corners typical --samples 4 -j 2" for a short try (4 of 4 found
 in both ranges at typical, range B 19,066 to 20,020 iterations).
 
-The counts of the whole run, 64 seeds at each corner:
+The counts of the whole run, 64 seeds at each corner, on the netlist that
+landed (the extracted core as Magic writes it, the comparator, servo and
+other blocks as in the last clean-clone run). Found points took 7,960 to
+26,660 Newton iterations. The sign-off seeds, 1 to 10 in both ranges and 1
+to 30 in range A, are all found.
 
 .. list-table:: Operating points found, 64 seeds a corner
    :header-rows: 1
@@ -213,14 +217,14 @@ The counts of the whole run, 64 seeds at each corner:
      - Range A
      - Range B
    * - typical
-     - TBD
-     - TBD
+     - 64 of 64
+     - 58 of 64 (13, 18, 30, 40, 42, 58 failed)
    * - slow
-     - TBD
-     - TBD
+     - 64 of 64
+     - 63 of 64 (23 failed)
    * - fast
-     - TBD
-     - TBD
+     - 64 of 64
+     - 64 of 64
 
 8. Not run
 ==========
@@ -229,30 +233,26 @@ Range A was not bisected, and the bisection ran at typical only. The checks
 that follow a change to the comparator (comparator_block at three corners,
 threshold, channel at slow) were not run, because it was not changed.
 
-9. The VREF filter node held during the transients' operating point
+9. The VREF filter node held during the operating point, not kept
 ===================================================================
 
 The counts above leave about one operating point in twenty unfound, on
-seeds that move with every change to the netlist, and the sign-off seeds
-are no exception: after the compensation-plate hold and the merged fingers,
-`make opseeds` with 10 seeds lost slow seed 6 in range B, and after the new
-leakage servo slow seed 8 in range A, while the other 58 points of each run
-were found. Every lost point is a voided run of a sign-off row.
+seeds that move with every change to the netlist, because the kit draws
+each device's mismatch in netlist order. The sign-off seeds are no
+exception: after the compensation-plate hold and the merged fingers,
+`make opseeds` with 10 seeds lost slow seed 6 in range B, and after a new
+leakage servo slow seed 8 in range A, while the other 59 points of each run
+were found.
 
-The VREF filter node is one of the two nodes that the stepping drags
-through the turning point, and it is the one whose value is known: it sits
-behind 0.6 to 1.1 GOhm and carries no DC current, so its operating point is
-the pin's 0.9 V less far under a millivolt. The channel benches that run
-a transient therefore hold it there with `.ic v(xdut.xpre.vrf)=0.9`, which
-ngspice applies while it finds the transient's operating point and releases
-at the first time step. On slow seed 8 in range A (the `make opseeds` deck
-with its `op` replaced by a 1 ns transient) the point was then found, where
-the free point was not. On slow seed 1, found both ways, the held point put
-IN, PRE and OUT within 0.07 mV and the servo integrator within 0.02 mV of
-the free one, and the free VREF filter node sat 0.07 mV above the pin.
-
-The hold is no repair of the stepping: `.op`, `.ac` and `.noise` do not
-apply it, the noise and loop benches and `make opseeds` still take the free
-point, and the turning point itself belongs in the drawn preamplifier,
-which was not changed for it. The channel start-up bench, which ramps the
-supply from zero, does not hold the node.
+The VREF filter node is one of the two nodes that the stepping drags through
+the turning point, and its value is known: it sits behind 0.6 to 1.1 GOhm
+and carries no DC current. Holding it at the pin's 0.9 V with
+`.ic v(xdut.xpre.vrf)=0.9`, which ngspice applies while it finds a
+transient's operating point, found slow seed 8 in range A where the free
+point was not, and on slow seed 1 the held point put IN, PRE and OUT within
+0.07 mV of the free one. In the whole run that followed, with the new servo,
+the channel and recovery benches at slow and four of ten ratio samples at
+slow lost their points all the same, so the hold was taken out again with
+the netlist changes above. The landed netlist is the one whose sign-off
+seeds converged in the last clean-clone run, and the repair of the
+turning point in the drawn preamplifier is listed in signoff/pending.

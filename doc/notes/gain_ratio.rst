@@ -99,7 +99,8 @@ drawn_gain_ratio (preamp_ratio, PRE 1 us after the step, preamp core alone)
 read 9.66 to 9.76, while the ratio bench at OUT read 10.02 to 10.09 on the
 same corners, a gap of about 3.5 %. The runs below explain it. They are
 single runs of a design-time deck, nominal, on the whole channel with the
-extracted core: 100 fC in range A (50 mV at PRE) and 20 fC in range B
+extracted core, its parallel fingers merged by tools/merge_fingers.py (the
+same circuit as Magic's netlist, not the netlist that the sign-off runs): 100 fC in range A (50 mV at PRE) and 20 fC in range B
 (100 mV at PRE), as the two benches use, PRE sampled after the step, the
 apparent decay constant taken from PRE between 10 and 30 us after it, and
 the OUT peak. A third run at fast gave range A 200 fC, the same 100 mV step

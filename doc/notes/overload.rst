@@ -30,7 +30,10 @@ in range A is back within 1 mV.
 ==========
 
 The table gives the figures of single runs of the bench on the whole
-channel with the extracted core, nominal, one per corner. The typical and
+channel with the extracted core, nominal, one per corner. Those runs took
+the core with its parallel fingers merged (tools/merge_fingers.py) and the
+comparator with 50 fF more on its hysteresis sink node, neither of which
+landed; `make overload` reruns the bench on the landed netlist. The typical and
 slow runs took time steps of up to 2 us. At fast that run stopped with
 'timestep too small' 1.8 us after the 100 fC event, which drives OUT into
 the gain stage's upper limit, and the bench now takes steps of up to
@@ -57,3 +60,15 @@ the gain stage's upper limit, and the bench now takes steps of up to
      - 1.00 nA
      - 2.5 kHz
      - 444 us
+   * - fast
+     - 155 us
+     - 698 us
+     - 6.35 nA
+     - 15.9 kHz
+     - 98 us
+
+The slow corner sets the figures to state: the channel is dead for small
+events for about 0.63 ms after 100 fC and 2.9 ms after 400 fC in range B,
+and range A carries full-scale events at up to about 2.5 kHz on average.
+Both scale with the reset units' current, which follows the PTAT bias and
+rhigh.
