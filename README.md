@@ -3,17 +3,14 @@
 Docafe is a two-range charge-sensitive alpha front end for a radon monitor chip
 on IHP SG13G2. A reverse-biased silicon PIN diode (10 pF, 1 nA) feeds a
 folded-cascode charge preamplifier with a compensated continuous reset and a
-leakage servo that sinks up to 300 nA (the diode's leakage at 85 C), a
-pole-zero-cancelled CR-RC shaper built around a two-stage
+leakage servo, a pole-zero-cancelled CR-RC shaper built around a two-stage
 Miller gain stage, and two continuous-time comparators, all fed by a PTAT
 bias. Range A covers 0 to 400 fC at 3.5 mV/fC and range B 0 to 40 fC at
 35 mV/fC, selected by the RANGE_B pin; the SETTLE pin speeds up the servo and
 shorts the VREF filter after power-up and range changes. Every block is a
 SPICE subcircuit on sg13_hv MOS, rhigh and cap_cmim, sized from gm/ID tables
 that `make gmid` sweeps in ngspice. The preamplifier core is drawn
-(layout/preamp.py), and every channel row runs on its extracted netlist,
-with the parallel fingers that Magic writes one by one merged into one
-instance each (tools/merge_fingers.py).
+(layout/preamp.py), and every channel row runs on its extracted netlist.
 
 The Verilog-A model, the spectrum run, the event-counting logic and the
 datasheet are not built yet (signoff/pending).
@@ -27,7 +24,7 @@ The channel is built from six cells, which circuits/docafe.spice connects.
   detector ── IN ──┬──[ Cf units 2 / 20 x 0.1 pF, drawn array ]──┐        │
   (10 pF, 1 nA)    ├──[ Mf units 2 / 20, wells on VREF ]─────────┤ reset  │
                    │   gate line: replica, follower, 20 pF       │        │
-                   │   servo: NMOS pair, Miller 16 pF, V-to-I    │        │
+                   │   leakage servo: NMOS pair, 5 pF, sink      │        │
                    └─(-)[ folded cascode ]─[ follower ]── PRE ──[ Cd || Mz ]──[ R1 ]──┬─(-)[ gain_ota ]──┬── OUT
   VREF ──[ pseudo-R 0.6 GOhm, 12 pF ]──(+)  preamp              shaper               │  (+) VREF        │
           (shorted while SETTLE is high)                                             └──[ R2 || C2 ]────┤
@@ -41,14 +38,18 @@ The drawn preamplifier core (`make layout`, snapshot by `make layout_png`):
 
 ## 2. Results
 
-The table gives the figures of the last whole sign-off run on a clean clone,
-`.ci/run` (that is `make check`, which runs `signoff run` on
-signoff/docafe.toml and signoff/preamp.toml), on this machine's 8 cores.
-Every channel row simulates the transistors: the preamplifier core from its
-extracted layout (Magic, capacitances only), and the bias, reset, shaper,
-gain stage and comparators from their schematic netlists, which are not
-drawn yet. No figure comes from a model. Where a row runs at several corners
-or samples, the range over them is given.
+The table gives the figures of the clean-clone `.ci/run` of this landing
+(`make check`, which runs `signoff run` on signoff/docafe.toml and
+signoff/preamp.toml), read from its run logs while it ran on this machine's
+8 cores. Every channel row simulates the transistors: the preamplifier core
+from its extracted layout (Magic, capacitances only), and the bias, reset,
+shaper, gain stage and comparators from their schematic netlists, which are
+not drawn yet. No figure comes from a model. Where a row runs at several
+corners or samples, the range over them is given. When this was written,
+all 90 threshold, 30 ratio and 10 noise runs had ended, 25 of the 33
+recovery runs, 5 of the 6 channel start-up runs and none of signoff/preamp.toml;
+the rows of those benches give the runs that had ended, and the
+drawn_gain_ratio row gives the figure of the run before.
 
 | Row | Figure | Value | Corners | Limit | Status |
 |---|---|---|---|---|---|
@@ -61,10 +62,10 @@ or samples, the range over them is given.
 | linearity | transfer.inl_pct | 0.25 to 0.84 % FS | all | 1 | met |
 | recovery_a | recovery.residual_a_pct | 0.019 to 0.67 % | all | 1 | met |
 | recovery_b | recovery.residual_b_pct | 0.16 to 0.67 % | all | 1 | met |
-| recovery_a_samples | recovery.residual_a_pct | 0.0046 to 0.733 % | all, 10 samples each | 1 | met |
+| recovery_a_samples | recovery.residual_a_pct | 0.015 to 0.733 % | all, 10 samples each | 1 | met |
 | recovery_b_samples | recovery.residual_b_pct | 0.137 to 0.733 % | all, 10 samples each | 1 | met |
-| threshold_lo | threshold.error_lo_fc | -1.99 to 3.68 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
-| threshold_hi | threshold.error_hi_fc | -1.48 to 4.62 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
+| threshold_lo | threshold.error_lo_fc | -1.91 to 3.66 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
+| threshold_hi | threshold.error_hi_fc | -1.58 to 4.74 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
 | power | power.power_mw | 2.29 mW | typical | 3.5 | met |
 | preamp_open_loop | preamp_loop.open_loop_db | 84.8 to 88.0 dB | all | 70 | met |
 | preamp_phase_margin | preamp_loop.pm_deg | 67.5 to 74.4 deg (worst of both main loops and the servo; servo crossover 85 to 99 Hz) | all | 45 | met |
@@ -74,35 +75,46 @@ or samples, the range over them is given.
 | supply_step | supply_step.false_pulses | 0 (baseline excursion 4.1 to 5.3 mV in range A, 19.4 to 33.8 mV in range B) | all, both ranges | 0 | met |
 | drawn_gain_ratio | preamp_ratio.gain_ratio | 9.66 to 9.76 | all, 10 samples each | 9.5 to 10.5 | met (signoff/preamp.toml: DRC, LVS and extraction pass, area 0.152 mm2) |
 | model_agreement, logic, flow | | not built | | | pending |
+| leakage, plate hold, CI time | | not landed or over | | | pending (signoff/pending) |
 
-Every row of the channel that is built is met at every corner. The
-supply_step bench now runs one channel in range A and then in range B: with
-both ranges as two channels in one deck, the operating point at slow was not
-found after the comparator's hysteresis switches were made to follow its
-outputs through 1 MOhm and 200 fF (doc/notes/timestep.rst, sections 5 and
-7). The verdicts of the run are SIGNOFF OPEN for docafe (every item that
-fails is in signoff/pending, the parts not built yet) and SIGNOFF PASS for
-preamp.
+Every row of the channel whose runs had ended is met at every corner, and no
+operating point of the run was lost, with ngspice's transient fallback
+deselected.
 
-The whole CI run took 44.9 minutes: 41.9 for the docafe spec check (188
-ngspice runs, 16,224 s of run time on 8 cores, 90 of them threshold samples
-of about 100 s each), about 3 for the drawn core's sign-off (DRC, LVS,
-extraction and its 30 preamp_ratio samples in 154 s), and the rest for the
-build and the 96 tests. That is
-inside the 45 allowed and over the 30 aimed at. Its tail is one run: the
-channel start-up bench in range B at fast (16 minutes, from minute 25.8 to
-41.9, the other runs having ended at 33.2), which keeps about 30 Newton
-iterations a time step while SETTLE is high because the compensation
-capacitor's bottom plate floats in range B (doc/notes/timestep.rst, section
-8). The start-up rows are now the first of the project's own, and each range
-is a run of its own, so that run starts as early as sign-off allows. A
-switch that held the plate during SETTLE cut the run to 4 minutes but cost
-a mismatch sample its operating point in range B, and was taken out again
-(same section). The benches were shortened before where it kept their
-figures (no op analysis apart from the transient's own, a larger first step
-in the threshold search, range B's start-up run to 30 ms); the extracted
-core, with 115 transistors where the schematic has 29 instances, makes each
-channel run two to three times as long as on the schematic.
+The clean-clone `.ci/run` (with an empty HOME, under bash's `time`) had run
+for 48 minutes when this was written and had not ended, so its CPU and wall
+time are not recorded here. Its sign-off runs had by then taken 356 minutes
+of run time summed over the runs, which the 8 cores share, so the whole run
+is well over the 150 CPU-minutes that a 2-core machine allows; the item is
+open in signoff/pending (ci_time). Its tail is again the channel start-up
+run in range B at fast, whose compensation plate floats (E6). The table
+gives the sums of the runs' wall times for each bench at that point.
+
+| Bench | Runs ended | Sum of run times |
+|---|---|---|
+| threshold | 90 | 121 min |
+| recovery | 25 of 33 (7 running) | 90 min |
+| ratio | 30 | 60 min |
+| noise | 10 | 31 min |
+| channel | 3 | 12 min |
+| channel_startup | 5 of 6 | 11 min |
+| preamp_loop | 3 | 10 min |
+| supply_step | 3 | 9 min |
+| transfer | 3 | 9 min |
+| power, startup, gain_loop | 7 | 2 min |
+
+The threshold bench now finds both firing charges in one transient from one
+operating point, stopped and resumed between passes 5 ms apart
+(doc/notes/threshold_search.rst); on the landed netlist it agrees with the
+old search run to 0.1 fC within 0.08 fC on the low comparator and 0.20 fC on
+the high one. The operating point is the larger cost of every other bench.
+Three changes that would have cut it or closed review findings (the merged
+fingers of the core, a leakage servo for 300 nA and a hold on the
+compensation plate) each drew the mismatch of the sign-off samples anew and
+lost a sign-off operating point at slow, so they are held back
+(doc/design_review.rst, section 5, and signoff/pending). ngspice's transient
+fallback is now deselected, so an operating point that gmin and source
+stepping do not find voids its run instead of passing unseen.
 
 The crossings of process, supply and passives (doc/notes/crossings.rst),
 the design review with its figures (doc/design_review.rst) and the notes on
@@ -123,6 +135,15 @@ core into build/gds/preamp.gds (no GDS is committed). `make layout_png`
 redraws doc/preamp_layout.png. `.ci/run` installs pytest and gdstk and runs
 `make` and `make check`.
 
+The table lists the design runs that stay outside CI, each recorded in a
+note.
+
+| Command | What it does | Note |
+|---|---|---|
+| `make overload` | dead time after 100 and 400 fC in range B, full-scale rate in range A, at the three corners | doc/notes/overload.rst |
+| `make opseeds` | the channel's operating point in both ranges over 64 mismatch seeds a corner, with ngspice's transient fallback off | doc/notes/comparator_op.rst |
+| `make extract` | Magic's netlist of the core and a copy with its parallel fingers merged (tools/merge_fingers.py), not used by the sign-off yet | doc/design_review.rst, E1 |
+
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit
 under PDK_ROOT with its KLayout PCells, KLayout's Python module, GNU make,
 Python 3.11 or later (for tomllib) with pytest and gdstk, and `signoff`, the
@@ -139,6 +160,6 @@ yet.
 | benches/ | ngspice decks, one a sign-off bench, and the detector model |
 | layout/ | the preamplifier core's gdstk script, its PCell maker and the snapshot script |
 | signoff/ | docafe.toml (the channel), preamp.toml (the drawn core), the locked limits they include, and pending |
-| tools/ | gm/ID table generator, the layout rule script (LU.b, wide-metal spacing) and a deck runner for design work |
+| tools/ | gm/ID table generator, the layout rule script (LU.b, wide-metal spacing), the threshold bench's event writer, the finger merger, the operating-point counter and a deck runner for design work |
 | tests/ | pytest tests, their cases (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | design review table, notes on design failures, crossings and the layout, and the layout snapshot |
