@@ -46,8 +46,8 @@ from its extracted layout (Magic, capacitances only), and the bias, reset,
 shaper, gain stage and comparators from their schematic netlists, which are
 not drawn yet. No figure comes from a model. Where a row runs at several
 corners or samples, the range over them is given. When this was written,
-all 90 threshold, 30 ratio and 10 noise runs had ended, 25 of the 33
-recovery runs, 5 of the 6 channel start-up runs and none of signoff/preamp.toml;
+every run of signoff/docafe.toml had ended but the channel start-up run in
+range B at fast, and none of signoff/preamp.toml had started;
 the rows of those benches give the runs that had ended, and the
 drawn_gain_ratio row gives the figure of the run before.
 
@@ -62,7 +62,7 @@ drawn_gain_ratio row gives the figure of the run before.
 | linearity | transfer.inl_pct | 0.25 to 0.84 % FS | all | 1 | met |
 | recovery_a | recovery.residual_a_pct | 0.019 to 0.67 % | all | 1 | met |
 | recovery_b | recovery.residual_b_pct | 0.16 to 0.67 % | all | 1 | met |
-| recovery_a_samples | recovery.residual_a_pct | 0.015 to 0.733 % | all, 10 samples each | 1 | met |
+| recovery_a_samples | recovery.residual_a_pct | 0.0046 to 0.733 % | all, 10 samples each | 1 | met |
 | recovery_b_samples | recovery.residual_b_pct | 0.137 to 0.733 % | all, 10 samples each | 1 | met |
 | threshold_lo | threshold.error_lo_fc | -1.91 to 3.66 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
 | threshold_hi | threshold.error_hi_fc | -1.58 to 4.74 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
@@ -82,8 +82,8 @@ operating point of the run was lost, with ngspice's transient fallback
 deselected.
 
 The clean-clone `.ci/run` (with an empty HOME, under bash's `time`) had run
-for 48 minutes when this was written and had not ended, so its CPU and wall
-time are not recorded here. Its sign-off runs had by then taken 356 minutes
+for 54 minutes when this was written and had not ended, so its CPU and wall
+time are not recorded here. Its sign-off runs had by then taken 369 minutes
 of run time summed over the runs, which the 8 cores share, so the whole run
 is well over the 150 CPU-minutes that a 2-core machine allows; the item is
 open in signoff/pending (ci_time). Its tail is again the channel start-up
@@ -93,7 +93,7 @@ gives the sums of the runs' wall times for each bench at that point.
 | Bench | Runs ended | Sum of run times |
 |---|---|---|
 | threshold | 90 | 121 min |
-| recovery | 25 of 33 (7 running) | 90 min |
+| recovery | 33 | 106 min |
 | ratio | 30 | 60 min |
 | noise | 10 | 31 min |
 | channel | 3 | 12 min |
