@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all gmid layout extract layout_png rules check test signoff channel overload opseeds clean
 
-all: gmid layout
+all: gmid layout extract
 
 # ---------------------------------------------------------------- gm/ID tables
 gmid: build/gmid/gmid_hv_nmos_tt_27C.csv

@@ -32,17 +32,18 @@ XMPB1 ncas   pbias vdd vdd sg13_hv_pmos w=2.5u l=2u  $ 5 uA into the NMOS cascod
 XMNC0 ncas   ncas  vss vss sg13_hv_nmos w=1u   l=6u  $ Vgs of the cascode plus the sink's Vdsat
 XMPC0 pcas   pcas  vdd vdd sg13_hv_pmos w=2u   l=2.5u  $ Vov 1.6 times the cascode's and load's sum, so both keep 0.1 V
 
-* ---------------------------------------------------------------- tail bias filter
-* The bias core's current noise reached the input through the tail until
-* this 1 MOhm and 5 pF (32 kHz) filtered the tail gate (109 to 33 e- at
-* typical). Filtering the sink gates as well made it worse, because the two
-* sinks' common noise then no longer cancels in the mirror.
-XMRT  pbf    vss   pbias vdd sg13_hv_pmos w=0.5u l=55u  $ triode, about 1 MOhm at typical
-XCT   pbf    vdd   cap_cmim w=57.7u l=57.7u            $ 5 pF
+* ---------------------------------------------------------------- tail gate
+* The tail's gate sits on the PMOS reference diode itself. A 3 MOhm, 5 pF
+* filter once sat between them (bias core noise 33 instead of 109 e- of a
+* 434 e- total at typical), but while ngspice steps gmin its node sank by
+* 50 mV at 1e-9 S, the tail then carried more than the two sinks, both
+* folding nodes rode up on the tail, the cascodes went off and the loop lost
+* its gain; where the gain came back the stepping had to jump, and about one
+* operating point in twenty was not found (doc/notes/comparator_op.rst).
 
 * ---------------------------------------------------------------- input pair
 * Cgs near a third of the detector capacitance, gm/ID 18 for 2.6 mS at 150 uA
-XMT   tail   pbf   vdd  vdd  sg13_hv_pmos w=150u  l=2u  ng=6  $ 300 uA tail
+XMT   tail   pbias vdd  vdd  sg13_hv_pmos w=150u  l=2u  ng=6  $ 300 uA tail, 15 times the reference diode
 XM1   fold1  in     tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ inverting input
 XM2   fold2  vrf    tail tail sg13_hv_pmos w=1400u l=0.6u ng=28  $ reference input
 
@@ -62,6 +63,20 @@ XMP2  load2  mirror vdd  vdd sg13_hv_pmos w=80u  l=2u ng=2 $ mirror load
 XCCB  outa   vss  cap_cmim w=16.3u l=16.3u  $ 0.4 pF, range B
 XCCA  outa   comp cap_cmim w=51.6u l=51.6u  $ 4 pF, range A
 XMSC  comp   range_a vss vss sg13_hv_nmos w=10u l=0.45u  $ compensation switch
+
+* ---------------------------------------------------------------- plate hold
+* In range B the plate COMP would hang on the open switch alone: a power-up
+* charged it through the 4 pF, and only the switch's leakage let it down. A
+* weak-inversion pseudo-resistor holds it at VSS instead, 0.9 GOhm at
+* typical (1.8 at slow, 0.45 at fast, as it follows the preamp's bias
+* current). With the 4 pF its corner lies near 40 Hz, far below the loop's.
+* The hold is split so that only a short piece sits on COMP. The models are
+* quasi-static, and as one 128 um device its channel put 10.6 fF on COMP,
+* which cost range B 1.8 % of its crossover.
+XMHP  hold     pbias vdd      vdd sg13_hv_pmos w=0.5u l=10u   $ 0.22 uA, stays up while gmin is stepped
+XMHQ  hold     hold  vss      vss sg13_hv_nmos w=100u l=4u    $ replica, 6,400 times the hold's W/L
+XMHR  comp     hold  hold_mid vss sg13_hv_nmos w=0.5u l=8u    $ hold, 56 MOhm of it next to COMP
+XMHS  hold_mid hold  vss      vss sg13_hv_nmos w=0.5u l=120u  $ hold, Ut over 29 pA at typical for both
 
 * ---------------------------------------------------------------- follower
 XMSF  vdd    outa  pre vss sg13_hv_nmos w=100u l=0.5u ng=10  $ gm 2 mS into Cd and Cf, low Vgs for headroom

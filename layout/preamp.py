@@ -91,7 +91,7 @@ def shapes_of(cell, layer):
 # ---------------------------------------------------------------- devices
 # name, kind, variant (w, l, ng), d g s b (a resistor: ends and bulk); the order along each row
 TOP_ROW = [
-    ("MT", "p", ("150u", "2u", 6), "tail pbf vdd vdd"),
+    ("MT", "p", ("150u", "2u", 6), "tail pbias vdd vdd"),
     ("MPC1", "p", ("120u", "2u", 3), "outa pcas load1 vdd"),
     ("MP1", "p", ("80u", "2u", 2), "load1 mirror vdd vdd"),
     ("MP2", "p", ("80u", "2u", 2), "load2 mirror vdd vdd"),
@@ -100,7 +100,10 @@ TOP_ROW = [
     ("MPB1", "p", ("2.5u", "2u", 1), "ncas pbias vdd vdd"),
     ("MPC0", "p", ("2u", "2.5u", 1), "pcas pcas vdd vdd"),
     ("MRP", "p", ("2u", "0.4u", 1), "range_a range_b vdd vdd"),
-    ("MRT", "p", ("0.5u", "55u", 1), "pbf vss pbias vdd"),
+    ("MHR", "n", ("0.5u", "8u", 1), "hold_mid hold comp vss"),
+    ("MHS", "n", ("0.5u", "120u", 1), "vss hold hold_mid vss"),
+    ("MHQ", "n", ("100u", "4u", 4), "hold hold vss vss"),
+    ("MHP", "p", ("0.5u", "10u", 1), "hold pbias vdd vdd"),
 ]
 BOTTOM_ROW = [
     ("MRN", "n", ("1u", "0.45u", 1), "range_a range_b vss vss"),
@@ -125,7 +128,6 @@ BOTTOM_ROW = [
 # MIMs outside the feedback array: name, side, top net, bottom net
 MIMS = [
     ("CCB", "16.3u", "outa", "vss"),
-    ("CT", "57.7u", "pbf", "vdd"),
     ("CVP", "36.5u", "vref", "vss"),
     ("CFG", "25.8u", "ib_flt", "vref"),
     ("CFV1", "63.2u", "vrf", "vss"),
@@ -133,7 +135,7 @@ MIMS = [
 ]
 PORTS = ["in", "pre", "prea", "vref", "settle", "range_b", "ibias", "ib_flt", "vdd", "vss"]
 # internal nets that the channel's benches probe, labelled on their tracks
-PROBED = ["vrf", "vrfs", "outa", "tail", "fold1", "fold2", "mirror", "pbias", "pbf", "ncas", "pcas", "comp",
+PROBED = ["vrf", "vrfs", "outa", "tail", "fold1", "fold2", "mirror", "pbias", "ncas", "pcas", "comp",
           "range_a"]
 
 TILE_GAP = 2.0       # between tile outlines, wells included
@@ -545,8 +547,8 @@ def build(pcells, out):
     # ---------------------------------------------------------------- bottom row
     nets_seen = sorted({net for _, net, _, _ in chip.stubs} | {net for net, _, _ in m4_stubs})
     order = ["vdd", "range_a", "range_b", "settle", "prea", "pre", "comp", "outa", "mirror", "load1", "load2",
-             "pcas", "ncas", "pbias", "pbf", "tail", "fold1", "fold2", "ibias", "ib_flt", "vrf", "vrfs", "vref",
-             "vss"]
+             "pcas", "ncas", "hold", "hold_mid", "pbias", "tail", "fold1", "fold2", "ibias", "ib_flt", "vrf",
+             "vrfs", "vref", "vss"]
     missing = set(nets_seen) - set(order)
     if missing:
         raise SystemExit(f"preamp: no track for {sorted(missing)}")

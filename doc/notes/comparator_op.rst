@@ -256,3 +256,134 @@ slow lost their points all the same, so the hold was taken out again with
 the netlist changes above. The landed netlist is the one whose sign-off
 seeds converged in the last clean-clone run, and the repair of the
 turning point in the drawn preamplifier is listed in signoff/pending.
+
+10. The cause: the tail gate filter
+===================================
+
+Sections 2 to 4 looked at IN and the VREF filter node. Holding the shunt
+conductance at fixed values (`.option gshunt`, range B, typical, seed 13,
+landed netlist, one op each) and printing every node showed what takes the
+preamplifier's gain away before that point: the tail's filtered gate line,
+pbf, which hung on the PMOS reference diode through a 0.5 by 55 um triode
+PMOS and carried a 5 pF MIM to VDD.
+
+.. list-table:: Preamplifier nodes with the shunt held (V)
+   :header-rows: 1
+
+   * - gshunt (S)
+     - 1e-7
+     - 1e-8
+     - 3e-9
+     - 1.5e-9
+     - 1.1e-9
+     - 1.03e-9
+     - 1e-9
+   * - pbias
+     - 1.824
+     - 2.063
+     - 2.094
+     - 2.101
+     - 2.103
+     - 2.103
+     - 2.103
+   * - pbf
+     - 0.056
+     - 1.310
+     - 1.933
+     - 2.023
+     - 2.046
+     - 2.050
+     - 2.052
+   * - tail
+     - 3.142
+     - 3.173
+     - 3.051
+     - 2.935
+     - 1.836
+     - 1.177
+     - 1.180
+   * - fold1, fold2
+     - 3.140
+     - 3.172
+     - 3.050
+     - 2.934
+     - 1.834
+     - 1.174, 0.937
+     - 0.776
+   * - IN
+     - 0.000
+     - 0.002
+     - 0.006
+     - 0.013
+     - 0.017
+     - 0.019
+     - 0.535
+   * - VREF filter node
+     - 0.045
+     - 0.239
+     - 0.398
+     - 0.487
+     - 0.524
+     - 0.531
+     - 0.535
+
+The filter resistor is not the 1 MOhm its comment gave: a DC run of the
+device alone gives 3.0 MOhm at typical, 6.3 at slow and 3.3 at fast. pbf
+sank below pbias by about 5e7 V per siemens of shunt, 51 mV at 1e-9 S, as
+a dozen shunted nodes (the line, the MIM's inner node, the gate nodes of
+the six tail fingers) pulled on it. The tail, whose gm/ID is near 4, then
+carried more than the 360 uA of the two folding sinks, so both folding
+nodes rode up on the tail, both cascodes were off and OUTA hung at 1.1 V
+with no gain. IN stayed near ground, held by the shunt. Where the tail
+current fell back below the sinks' the loop came back with its full gain,
+and Newton had to jump from IN near 0 to IN at the VREF filter node: that
+jump is the turning point of section 2, and where it failed, the point was
+lost.
+
+Trials on the failing seeds, each a change to the landed netlist in an
+op-only deck (sign-off options, fallback deselected, runs kept outside the
+project):
+
+.. list-table:: Failing seeds with the tail gate line changed
+   :header-rows: 1
+
+   * - Change
+     - Seeds run
+     - Found in both ranges
+   * - ideal 100 kOhm beside the filter resistor (diagnostic)
+     - typical 13, 18, 30, 40
+     - 4 of 4
+   * - ideal 1 MOhm, or 300 kOhm, beside it (diagnostic)
+     - typical 13, 18, 30, 40
+     - 4 of 4 each
+   * - filter resistor 0.5 by 7 um (0.38 MOhm at typical, 0.78 at slow)
+     - typical 13, 18, 30, 40, 42, 58; slow 6, 23
+     - 7 of 8: slow seed 23 lost range A, with pbf 143 mV low and both
+       folding nodes on the tail at 1e-8 S
+   * - ideal 1.5 kOhm degeneration under the tail, 22.5 kOhm under the
+       reference diode (diagnostic)
+     - typical 13, 18, 30, 40
+     - 0 of 4 (not studied further)
+   * - filter taken out, tail gate on pbias
+     - typical 1 to 18, 30, 40, 42, 58; slow 1 to 9, 23; fast 1 to 8
+     - 37 of 37
+
+A shorter filter resistor only moves the loss of gain to a larger shunt:
+any resistance that the stepping can pull on lets the tail outgrow the
+sinks somewhere on the way down. Without the filter the line is the diode's
+own node, a few kilohms, and no point was lost. The found points also cost
+less: 2,573 to 10,553 Newton iterations in range A and 4,326 to 16,645 in
+range B, against 13,234 and 19,904 for the landed netlist's seed 1 at
+typical. (The seeds in the last row draw other mismatch than the same
+seeds in the rows above, because the netlist lost two devices.)
+
+11. Fix
+=======
+
+The tail's gate now sits on the reference diode (circuits/preamp.spice,
+tail gate), and the drawn core lost the filter's PMOS and its 5 pF MIM. The
+filter had cut the bias core's share of the range B noise from 109 to
+33 e- of about 434 e- at typical (noise note); the range B ENC limit is
+1500 e-. The noise bench's figure on the new core is in the noise note.
+The compensation plate's hold (timestep note, section 8) went in with the
+same change.

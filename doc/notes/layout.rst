@@ -19,6 +19,16 @@ the feedback array. lvs merges the fingers and compares the total width. The
 SETTLE resistor RFX (rhigh, 1 um by 68 um, straight) lies in the bottom row,
 turned so that both heads face the channel, inside a substrate tie ring on vss.
 
+The hold of the compensation plate ends the top row: its two pieces MHR
+(0.5 um by 8 um, on comp) and MHS (0.5 um by 120 um), each one finger along
+x, the replica MHQ in four 25 um fingers and the mirror MHP. The row there
+lies under the drops of the MIMs on the right, whose outline already set
+the block's width, so the area stays where it was. MHR is drawn with comp
+at its left end, towards the rest of the comp track, and MHS with hold_mid
+at its left end. lvs takes a MOS's source and drain in either order. An
+earlier placement, at the left end of the bottom row, kept the comp track
+shorter but made the block 1.32 times as large.
+
 The input pair is three segments of 20 fingers (dummy unit at each end, units
 in ABBA order), with well ties between the segments. The feedback units and
 the 4 pF compensation capacitor sit inside a ring of dummy units, whose plates,
@@ -97,8 +107,17 @@ showed it.
 From `signoff extract signoff/preamp.toml preamp`, the layout adds
 0.73 fF from IN to PRE and none from IN to outa or VDD. IN also has 117 fF to
 the pair's tail (gate heads over the well and the M1 bus), 36 fF to fold1,
-31 fF to vss, 6.3 fF to PREA and 6.2 fF to fold2. Magic finds 1766 fF of wiring
-in all.
+31 fF to vss, 6.3 fF to PREA and 6.2 fF to fold2. Magic finds 1920 fF of wiring
+in all, 1766 fF before the plate hold was drawn.
+
+The plate hold changed no coupling of IN. The comp track, which now runs on
+to MHR, gives comp 16.8 fF more (82.6 fF in all): 8.4 fF of it to outa,
+which only adds to the 4 pF, and 5.0 fF to vss. The hold line has 103 fF,
+91 fF of it to vss, and 0.9 fF to vrf, whose drop crosses MHS. hold_mid has
+6.7 fF. The area figure is 1.531e5 um2 against 1.523e5 before, as the
+channel holds two more tracks. With the hold drawn, drc and lvs pass,
+`make rules` meets LU.b and the wide-metal spacing, and the planted fault
+(the array's drop vias left out) still applies and still fails lvs.
 
 Magic extracts the body of RFX as a node of its own, with 13.3 fF to vss and
 under 0.1 fF to vrf and vrfs, and sign-off ties that node to ground through
@@ -126,6 +145,11 @@ in which every sample passed the bench's operating-point check.
 Over the 30 samples, PRE sits up to 5.1 mV from IN (the servo's offset), the
 reset gate line up to 10.2 mV from its replica (the buffer's) and IN within
 0.6 mV of VREF.
+
+With the plate hold drawn, `signoff sim signoff/preamp.toml preamp_ratio
+--samples 3` gave 9.695 to 9.712 at typical, 9.733 to 9.745 at slow and
+9.658 to 9.686 at fast. These are other samples than those of the table,
+as the new extraction lists its devices in another order.
 
 4. Still open
 =============

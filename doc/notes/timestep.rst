@@ -341,6 +341,182 @@ bench runs each range as a run of its own (the row's at = {range_select =
 [0, 1]} in signoff/docafe.toml) and its row comes first among the project's
 rows: in the whole run after, range B at fast ran from minute 25.8 to 41.9
 (16 minutes, about 7 of them beside other runs) and ended the spec check,
-whose other runs had ended at 33.2. Left open: COMP still floats in range
-B and rises with OUTA at a power-up in range B, and the channel's operating
+whose other runs had ended at 33.2. Left open then: COMP floated in range
+B and rose with OUTA at a power-up in range B, and the channel's operating
 point in range B is found by gmin stepping on about nine seeds in ten.
+
+Fix: a pseudo-resistor now holds COMP at VSS in both ranges (the plate
+hold in circuits/preamp.spice). Two NMOS in series, MHR (0.5 by 8 um) on
+COMP and MHS (0.5 by 120 um) on VSS, share a gate line set by the replica
+MHQ (100 by 4 um, 6,400 times their W/L), which carries 0.22 uA from MHP, a
+0.5 by 10 um PMOS on the preamp's bias mirror. In weak inversion the pair
+conducts at zero bias its saturation current over Ut, about 1 GOhm. The
+replica carries tenths of a microampere so that its gate line stays up
+while gmin is stepped, as the VREF filter's must (operating-point note,
+section 2). The table gives the hold from DC runs of the bias cell, the
+mirror, the replica and the hold at the sign-off corners (decks kept
+outside the project).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Replica current
+     - Saturation current
+     - Hold
+   * - typical
+     - 0.22 uA
+     - 29 pA
+     - 0.92 GOhm
+   * - slow
+     - 0.11 uA
+     - 11 pA
+     - 1.82 GOhm
+   * - fast
+     - 0.47 uA
+     - 74 pA
+     - 0.45 GOhm
+
+The replica follows the preamp's bias current, which spreads by 4.5 over
+the corners, so the hold spreads by 4. With the 4 pF its corner lies
+between 22 and 88 Hz, five decades below the loop's crossover. Drawn first
+as one 0.5 by 128 um device, the hold cost range B 1.8 % of its crossover
+on the schematic at typical (8.92 to 8.77 MHz): the models are
+quasi-static and put 10.6 fF of the long channel on COMP. The 8 um piece
+on COMP, whose 56 MOhm parts it from the rest at loop frequencies, leaves
+the extra wiring on COMP (about 8 fF, layout note) as the only load. The
+table gives preamp_loop on the extracted core before and after the hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossover A (MHz)
+     - Crossover B (MHz)
+     - Margin A (deg)
+     - Margin B (deg)
+     - Open loop B (dB)
+   * - typical
+     - 9.452, 9.440
+     - 7.741, 7.661
+     - 71.50, 71.52
+     - 75.20, 75.39
+     - 87.741, 87.749
+   * - slow
+     - 5.922, 5.915
+     - 4.963, 4.916
+     - 74.38, 74.40
+     - 78.02, 78.17
+     - 87.977, 87.971
+   * - fast
+     - 16.235, 16.211
+     - 12.875, 12.723
+     - 67.55, 67.58
+     - 71.23, 71.50
+     - 84.800, 84.800
+
+Range A's open-loop gain and the servo loop (crossover 85 to 99 Hz,
+margin 87 to 89 degrees) did not move.
+
+The channel start-up bench in range B at fast, as sign-off writes it with
+`rusage all` added, on the extracted core before and after the hold, both
+on a machine whose eight cores were busy throughout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Time points (rejected)
+     - Newton iterations
+     - Seconds
+     - settle_ms
+   * - before
+     - 24,055 (7,613)
+     - 802,968
+     - 2,298
+     - 17.398
+   * - with the hold
+     - 8,708 (2,174)
+     - 208,095
+     - 551
+     - 17.403
+
+The same deck at slow and the range A decks (with the hold) gave the
+figures below. settle_ms stays within 0.1 ms of the last whole run's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - settle_ms
+     - Time points
+     - Seconds
+   * - range A, slow
+     - 24.638
+     - 6,191
+     - 71
+   * - range A, fast
+     - 42.333
+     - 6,048
+     - 69
+   * - range B, slow
+     - 17.914
+     - 5,278
+     - 171
+
+COMP still follows OUTA up to 3.1 V in the supply ramp. The hold lets it
+down at its saturation current alone, but it conducts freely once COMP is
+pulled below VSS, so a dip of OUTA during the start-up leaves the plate
+charged higher. At fast COMP was at 1.10 V at 15 ms and 0.58 V at 30 ms
+(1.38 and 1.10 V before), falling at 35 mV/ms, so it reaches VSS about
+45 ms after the ramp. At slow it was at 1.76 V at 15 ms and 1.73 V at 30 ms
+and falls at 2.4 mV/ms, which takes about 0.7 s. In the operating point
+COMP sits at VSS, so a change from range B to range A moves no charge;
+within that time after a power-up in range B it still moves up to 4 pF
+times COMP's voltage onto OUTA.
+
+Operating point: op-only decks of the whole channel in range B (sign-off
+options, optran's fallback deselected, extracted core, single runs kept
+outside the project) found every point by dynamic gmin stepping with the
+hold at slow and fast, seeds 1 to 10, but not every one at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist (range B, op only)
+     - Seeds whose gmin stepping failed
+   * - with the hold, slow and fast, seeds 1 to 10
+     - none
+   * - with the hold, typical, seeds 1 to 32
+     - 2, 22, 25, 29
+   * - without the hold, typical, seeds 1 to 32
+     - 13, 18, 30
+   * - with the hold as one 128 um device, seeds 1 to 10 at fast and
+       typical, 1 to 6 at slow
+     - slow 3
+
+The hold leaves the rate of failed seeds about where it was (4 and 3 of
+32), but on other seeds. At typical seed 2 the stepping stalled at gmin =
+1.08e-9 S, near the 1.06e-9 S at which the trial's sample 5 had stalled.
+With the hold's gates tied to VSS in the same netlist, which keeps every
+device's mismatch draw, seed 2 found its point, and so did the same netlist
+with an ideal 1 GOhm in place of the hold (a trial only) and the same
+netlist with the hold's devices listed last in the core, which draws the
+mismatch anew. An extra 1 TOhm from COMP to VSS beside the hold changed
+nothing: seed 2 still failed. The debug output of the stepping
+(`set ngdebug`) shows non-finite iterates on this seed with and without the
+hold, as in section 4. Every extraction lists the devices in another order, and
+each device's mismatch is a random draw made as the netlist is read, so a
+seed is another sample on each new core. At DC the hold carries no
+current, as COMP, hold_mid and VSS sit at one potential and its gate line
+draws nothing, so it changes the stepping only through the matrix that
+ngspice factors.
+
+That left typical seed 2 without an operating point in range B on that
+core, and the ratio bench through sign-off's sim command at typical lost
+its sample 2 in range B as well (gmin and source stepping and the transient
+fallback failed, 'timestep too small'), so the hold waited. The turning
+point behind those losses was the tail's filtered gate line, not the hold
+(operating-point note, sections 10 and 11). The hold went into the core
+together with the removal of that filter, and the figures of the whole run
+on that core are in the README.
