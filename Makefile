@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid layout extract layout_png rules check test signoff channel overload opseeds clean
+.PHONY: all gmid layout extract layout_png rules check test signoff channel overload opseeds noise_hot clean
 
 all: gmid layout extract
 
@@ -79,6 +79,10 @@ overload:
 OPSEEDS_FLAGS ?=
 opseeds:
 	$(PYTHON) tools/op_seeds.py $(OPSEEDS_FLAGS)
+
+# range B noise at 85 C with 150 nA of leakage, for the datasheet; not a row
+noise_hot:
+	signoff sim signoff/docafe.toml noise --corner typical,slow,fast --at temp=85,leakage=150n --out build/signoff/noise_hot
 
 clean:
 	rm -rf build

@@ -25,9 +25,11 @@ Rlo   lo_s   vth_lo 1k
 Vhi   hi_s   0 1.964
 Rhi   hi_s   vth_hi 1k
 .param range_select = 1
+* leakage 150n with temp 85 gives the datasheet's hot figure (make noise_hot)
+.param leakage = 1n
 
 * ---- channel and loads
-Xdet  in detector
+Xdet  in detector ileak={leakage}
 Xdut  in out disc_lo disc_hi vth_lo vth_hi vref settle range_b vdd 0 docafe
 Cout  out     0 2p
 Clo   disc_lo 0 50f
@@ -49,7 +51,7 @@ let n_detector = -1
 let n_reset_b = -1
 let n_reset_off = -1
 let n_servo_sink = -1
-let n_servo_shift = -1
+let n_servo_drive = -1
 let n_cancel = -1
 let n_r1 = -1
 let n_bias_core = -1
@@ -72,8 +74,13 @@ foreach range 1 0
     let n_detector = onoise_total_d.xdet.dshot^2
     let n_reset_b = "onoise_total_n.xdut.xrst.xmfb.nsg13_hv_pmos "^2
     let n_reset_off = "onoise_total_n.xdut.xrst.xmfa.nsg13_hv_pmos "^2
-    let n_servo_sink = "onoise_total_n.xdut.xrst.xmsk.nsg13_hv_nmos "^2
-    let n_servo_shift = "onoise_total_n.xdut.xrst.xmsl.nsg13_hv_nmos "^2
+    let n_servo_sink = "onoise_total_n.xdut.xrst.xmso.nsg13_hv_nmos "^2
+    let n_servo_drive = "onoise_total_n.xdut.xrst.xmsl.nsg13_hv_nmos "^2 + "onoise_total_n.xdut.xrst.xmsk.nsg13_hv_pmos "^2
+    let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xmsi.nsg13_hv_pmos "^2
+    let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xmsj.nsg13_hv_nmos "^2
+    let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xrsk.nr1_body thermal noise"^2 + "onoise_total_n.xdut.xrst.xrsk.nr1_body 1/f noise"^2
+    let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xrsk.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xdut.xrst.xrsk.nr1_end 2 resistance thermal noise"^2
+    let n_servo_drive = n_servo_drive + "onoise_total_n.xdut.xrst.xrsk.nr1_end 1 parasitic shot noise"^2 + "onoise_total_n.xdut.xrst.xrsk.nr1_end 2 parasitic shot noise"^2
     let n_cancel = "onoise_total_n.xdut.xsh.xmz.nsg13_hv_pmos "^2
     let n_r1 = "onoise_total_n.xdut.xsh.xr1.nr1_body thermal noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_body 1/f noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 2 resistance thermal noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 1 parasitic shot noise"^2 + "onoise_total_n.xdut.xsh.xr1.nr1_end 2 parasitic shot noise"^2
     let n_bias_core = "onoise_total_n.xdut.xbias.xmp1.nsg13_hv_pmos "^2 + "onoise_total_n.xdut.xbias.xmp2.nsg13_hv_pmos "^2
@@ -125,7 +132,7 @@ if (n_detector lt 0) or (n_reset_b lt 0) or (n_reset_off lt 0) or (n_servo_sink 
   echo "noise: a range B contribution is missing"
   quit 1
 end
-if (n_servo_shift lt 0) or (n_cancel lt 0) or (n_r1 lt 0) or (n_bias_core lt 0) or (n_vref_pin lt 0)
+if (n_servo_drive lt 0) or (n_cancel lt 0) or (n_r1 lt 0) or (n_bias_core lt 0) or (n_vref_pin lt 0)
   echo "noise: a range B contribution is missing"
   quit 1
 end
@@ -137,16 +144,16 @@ let enc_detector_e = sqrt(n_detector) / vpe_b
 let enc_reset_b_e = sqrt(n_reset_b) / vpe_b
 let enc_reset_off_e = sqrt(n_reset_off) / vpe_b
 let enc_servo_sink_e = sqrt(n_servo_sink) / vpe_b
-let enc_servo_shift_e = sqrt(n_servo_shift) / vpe_b
+let enc_servo_drive_e = sqrt(n_servo_drive) / vpe_b
 let enc_cancel_e = sqrt(n_cancel) / vpe_b
 let enc_r1_e = sqrt(n_r1) / vpe_b
 let enc_bias_core_e = sqrt(n_bias_core) / vpe_b
 let enc_vref_pin_e = sqrt(n_vref_pin) / vpe_b
 let listed = n_detector + n_reset_b + n_reset_off + n_servo_sink
-let listed = listed + n_servo_shift + n_cancel + n_r1 + n_bias_core + n_vref_pin
+let listed = listed + n_servo_drive + n_cancel + n_r1 + n_bias_core + n_vref_pin
 let enc_other_e = sqrt(abs(n_total_b - listed)) / vpe_b
 print enc_detector_e enc_reset_b_e enc_reset_off_e
-print enc_servo_sink_e enc_servo_shift_e enc_cancel_e enc_r1_e
+print enc_servo_sink_e enc_servo_drive_e enc_cancel_e enc_r1_e
 print enc_bias_core_e enc_vref_pin_e enc_other_e
 .endc
 .end

@@ -4,20 +4,21 @@ charge preamplifier open-loop gain and loop margins
 * =============================================================================
 * Main loop: IN is driven through 1 F, so at 1 Hz the feedback units carry
 * nothing and v(pre)/v(in) is the open-loop gain with the shaper, gain stage
-* and reset as load. The inductor closes the loop at DC only. The loop gain is
-* that gain times the capacitive feedback factor Cf / (Cf + Cin), with Cin the
-* detector and 3 pF of input pair, an estimate until the loop is broken inside
-* the cell.
+* and reset as load. The reset units and the servo close the loop at DC. An
+* ideal path from PRE to IN, used before, left the servo with no input, so
+* its integrator sat on a rail with the sink fully on. The loop gain is that
+* gain times the capacitive feedback factor Cf / (Cf + Cin), with Cin the
+* detector and 3 pF of input pair, an estimate until the loop is broken
+* inside the cell.
 *
 * Servo loop: with the main loop closed, an AC current is injected into IN and
-* the sink's share of it, T = i_sink / i_inj, comes from the sink's gm, gds
-* and gmb at the operating point and the AC voltages on its pins. The loop
-* gain is then L = T / (1 - T).
+* the sink's share of it, T = i_sink / i_inj, comes from the gm and gds of the
+* mirror output on IN at the operating point and the AC voltages on its pins
+* (source and bulk on VSS). The loop gain is then L = T / (1 - T).
 .include circuits/docafe.spice
 .include benches/detector.spice
 .param range_select = 0
 .param drive_cap = 1
-.param dc_path = 1m
 .param servo_drive = 0
 
 Vdd   vdd    0 {vdd}
@@ -40,9 +41,6 @@ Clo   disc_lo 0 50f
 Chi   disc_hi 0 50f
 
 * ---- main loop drive, taken out for the servo loop
-Efb   pre_dc 0 xdut.pre 0 1
-Rfb   pre_dc fb_dc {dc_path}
-Lfb   fb_dc  in 1e9
 Cac   in drive {drive_cap}
 Vac   drive 0 dc 0 ac 1
 
@@ -61,13 +59,11 @@ let servo_crossover_hz = -1
 let servo_pm_deg = -1000
 let gm_sink = -1
 let gds_sink = -1
-let gmb_sink = -1
 
 * ---------------------------------------------------------------- main loop, both ranges
 foreach range 0 1
   alterparam range_select = $range
   alterparam drive_cap = 1
-  alterparam dc_path = 1m
   alterparam servo_drive = 0
   reset
   op
@@ -113,7 +109,6 @@ end
 * ---------------------------------------------------------------- servo loop, range B
 alterparam range_select = 1
 alterparam drive_cap = 1e-21
-alterparam dc_path = 1e20
 alterparam servo_drive = 1
 reset
 op
@@ -126,15 +121,13 @@ if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e
   quit 1
 end
 ac dec 20 10m 1meg
-let gm_sink = @n.xdut.xrst.xmsk.nsg13_hv_nmos[gm]
-let gds_sink = @n.xdut.xrst.xmsk.nsg13_hv_nmos[gds]
-let gmb_sink = @n.xdut.xrst.xmsk.nsg13_hv_nmos[gmb]
-if (gm_sink le 0) or (gds_sink lt 0) or (gmb_sink lt 0)
+let gm_sink = @n.xdut.xrst.xmso.nsg13_hv_nmos[gm]
+let gds_sink = @n.xdut.xrst.xmso.nsg13_hv_nmos[gds]
+if (gm_sink le 0) or (gds_sink lt 0)
   echo "preamp_loop: no small-signal parameters of the servo sink"
   quit 1
 end
-let source = v(xdut.xrst.sdeg)
-let i_sink = gm_sink * (v(xdut.xrst.sint) - source) + gds_sink * (v(in) - source) - gmb_sink * source
+let i_sink = gm_sink * v(xdut.xrst.sd) + gds_sink * v(in)
 let servo = i_sink / (1 - i_sink)
 let servo_db = db(servo)
 let servo_deg = 180 / pi * cph(servo)
@@ -165,7 +158,7 @@ if servo_pm_deg lt pm_deg
   let pm_deg = servo_pm_deg
 end
 print open_loop_a_db open_loop_b_db crossing_a_hz crossing_b_hz pm_a_deg pm_b_deg
-print gm_sink gds_sink gmb_sink servo_crossover_hz servo_pm_deg
+print gm_sink gds_sink servo_crossover_hz servo_pm_deg
 print open_loop_db pm_deg
 .endc
 .end

@@ -17,8 +17,8 @@ XMR3  bref   ibias  vss   vss sg13_hv_nmos w=10u  l=2u   $ 1 uA into the buffer 
 XMP0  sref   sref   vdd   vdd sg13_hv_pmos w=4u   l=2u   $ weak-inversion diode
 XMP1  nref   sref   vdd   vdd sg13_hv_pmos w=4u   l=2u   $ 5 nA copy
 XMN0  nref   nref   vss   vss sg13_hv_nmos w=4u   l=2u   $ servo tail diode
-XMNT  stail  nref   vss   vss sg13_hv_nmos w=0.5u l=10u  $ 125 pA tail, W/L 1/40 of the diode
-XMNB  boost  nref   vss   vss sg13_hv_nmos w=3u   l=2u   $ 3.75 nA more while SETTLE is high
+XMNT  stail  nref   vss   vss sg13_hv_nmos w=0.5u l=25u  $ 80 pA tail at typical, W/L 1/100 of the diode
+XMNB  boost  nref   vss   vss sg13_hv_nmos w=1.2u l=2u   $ 30 times the tail more while SETTLE is high
 XMNS  stail  settle boost vss sg13_hv_nmos w=1u   l=0.45u $ SETTLE switch
 XMP2  bref   bref   vdd   vdd sg13_hv_pmos w=10u  l=2u   $ buffer tail diode
 XMP3  btail  bref   vdd   vdd sg13_hv_pmos w=5u   l=2u   $ 0.5 uA buffer tail
@@ -54,17 +54,35 @@ XMGO  gsw   range_b vref  vss  sg13_hv_nmos w=2u   l=0.45u     $ parks the gates
 
 * ---------------------------------------------------------------- leakage servo
 * Compares PRE with IN, so the units carry no DC current whatever the
-* preamplifier's offset, and sinks the detector leakage at IN. The pair is
-* NMOS with its body on VSS: a PMOS input with its well on VDD put 28 fF
-* from IN to VDD, and one with its well on the tail coupled IN to PRE. The
-* sink is raised on a diode so that sint stays above the pair's tail at fast.
-XMSA  smir  in    stail vss sg13_hv_nmos w=0.5u l=40u  $ IN side, 62 pA, gm about 2 nS
-XMSB  sint  pre   stail vss sg13_hv_nmos w=0.5u l=40u  $ PRE side
-XMSC  smir  smir  vdd   vdd sg13_hv_pmos w=1u   l=40u  $ mirror diode, long for a small systematic offset
-XMSD  sint  smir  vdd   vdd sg13_hv_pmos w=1u   l=40u  $ mirror output
-XCS   sint  vss   cap_cmim w=57.7u l=57.7u             $ 5 pF integrator, crossover under 200 Hz
-XMSK  in    sint  sdeg  vss sg13_hv_nmos w=0.5u l=20u  $ leakage sink
-XMSL  sdeg  sdeg  vss   vss sg13_hv_nmos w=0.5u l=20u  $ level shift
+* preamplifier's offset. The pair is NMOS with its body on VSS: a PMOS input
+* with its well on VDD put 28 fF from IN to VDD, and one with its well on the
+* tail coupled IN to PRE. The integrator is a Miller stage, so the pair's
+* output sinp stays at one level whatever the leakage, and a low sint turns
+* the sink off. With the capacitor on a plain output node, the operating-point
+* search, which pulls every high-impedance node towards VSS, started from a
+* fully-on sink and failed in range A at fast. With little or no leakage the
+* servo can ask for less than no sink, and sint then rests on VDD. XMSG holds
+* sinp a threshold below smir there: without it sinp fell to the tail, and at
+* slow no operating point was found below 100 pA of leakage.
+XMSA  smir  in    stail vss sg13_hv_nmos w=0.5u l=40u  $ IN side, 40 pA at typical
+XMSB  sinp  pre   stail vss sg13_hv_nmos w=0.5u l=40u  $ PRE side
+XMSC  smir  smir  vdd   vdd sg13_hv_pmos w=1u   l=40u  $ mirror diode, long for a small offset
+XMSD  sinp  smir  vdd   vdd sg13_hv_pmos w=1u   l=40u  $ mirror output
+XMSI  sint  sinp  vdd   vdd sg13_hv_pmos w=5u   l=0.5u $ gain near 200, holds sinp near smir
+XMSJ  sint  ibias vss   vss sg13_hv_nmos w=1u   l=8u   $ 35 nA at typical, right-half-plane zero near 9 kHz
+XCS   sint  sinp  cap_cmim w=103.3u l=103.3u           $ 16 pF, 0.6 % undershoot at 300 nA
+XMSG  vdd   smir  sinp  vss sg13_hv_nmos w=0.5u l=20u  $ off in regulation, catches sinp on the rail
+
+* ---------------------------------------------------------------- leakage sink
+* A PMOS V-to-I on rhigh, mirrored onto IN. The degeneration holds the
+* transconductance under 1/R, so that 300 nA puts the servo crossover under
+* 1 kHz (a plain sink there reached 40 kHz). A 0.6 nA pedestal sink on sd,
+* which raised the transconductance at 1 nA, left the servo with no gain
+* below 0.6 nA, and the operating point with no leakage was not found.
+XRSK  vdd   ssrc  vss   rhigh w=0.5u l=1100u           $ 3.2 MOhm, 300 nA at slow and 2.7 V with 0.3 V to spare
+XMSK  sd    sint  ssrc  ssrc sg13_hv_pmos w=2u l=8u    $ well on its source; 4 pA at Vsg = 0 and 85 C
+XMSL  sd    sd    vss   vss sg13_hv_nmos w=0.5u l=20u  $ mirror diode, gm/ID 4 at 300 nA for low noise
+XMSO  in    sd    vss   vss sg13_hv_nmos w=0.5u l=20u  $ body on VSS, nothing from IN to VDD or PRE
 
 * ---------------------------------------------------------------- gate line decoupling
 XCVG  vg    vss   cap_cmim w=115.4u l=115.4u  $ 20 pF

@@ -341,10 +341,9 @@ beyond its benches. A second reading of its repairs (F1 to F5) sharpened
 them. Figures below come from the runs named in the last column; "whole
 run" is the clean-clone `.ci/run` recorded in the README. Three repairs
 (the leakage servo of E2, the plate hold of E6 and the merged fingers of E1)
-were built and met their own figures in single runs, but each changed the
-netlist, so that the kit drew every sample's mismatch anew, and a whole run
-with them lost sign-off operating points at slow (E3). They are not landed
-and stand in signoff/pending.
+were first built and met their own figures in single runs, but a whole run
+with them lost sign-off operating points at slow. The cause was the
+preamplifier's tail gate filter (E3); with it taken out, all three went in.
 
 .. list-table::
    :header-rows: 1
@@ -362,14 +361,13 @@ and stand in signoff/pending.
      - Nothing lands on a 2-core machine
      - The threshold search runs in one transient from one operating point,
        stopped and resumed between passes (doc/notes/threshold_search.rst).
-       Merging the core's parallel fingers (tools/merge_fingers.py, 115 MOS
-       instances written as 33, a third off each channel simulation) and
-       longer steps in recovery and ratio were built but are held back with
-       the netlist changes above. Locked samples, corners and limits
+       The channel's benches simulate the core with its parallel fingers
+       merged (make extract, tools/merge_fingers.py: 121 MOS instances
+       written as 36), and with E3's repair an operating point costs about
+       half the Newton iterations. Locked samples, corners and limits
        unchanged.
      - CPU and wall time of the whole run, with the per-bench sums, in the
-       README; still over 150 CPU-minutes, listed in signoff/pending
-       (ci_time).
+       README, and signoff/pending (ci_time) while over 150 CPU-minutes.
    * - F3
      - The old search stops after seven passes whatever its bracket, so it
        is no reference as it stands.
@@ -393,19 +391,18 @@ and stand in signoff/pending.
      - At 85 C the specification's diode leaks 150 to 300 nA; at 150 nA the
        servo integrator sat at VDD and the channel was dead at fast.
      - Channel dead at 85 C
-     - Built: a Miller integrator driving a PMOS V-to-I stage on 3.2 MOhm of
-       rhigh, mirrored onto IN (doc/notes/leakage.rst). Not landed: the
-       recovery bench at slow lost its operating point with it.
-     - Single runs of its leakage bench at 85 C and 2.7 V: larger gain
-       change 0.0024 to 0.022 % on tt, ss and ff. Listed in
-       signoff/pending (leakage).
+     - A Miller integrator driving a PMOS V-to-I stage on 3.2 MOhm of
+       rhigh, mirrored onto IN (doc/notes/leakage.rst).
+     - Row leakage (benches/leakage.spice, 85 C and 2.7 V on tt, ss and ff,
+       300 nA): larger gain change 0.0076 to 0.025 % in `signoff sim`; the
+       whole run's figure is in the README.
    * - F1
      - A plain sink that carries 300 nA puts the servo crossover near 40 kHz,
        next to the reset pole.
      - Breaks recovery and margin at high leakage
      - The degeneration held the sink's transconductance under 1/R.
-     - Single runs: 247 to 492 Hz and about 80 degrees at 300 nA. Not landed,
-       as E2.
+     - The leakage bench prints it: 246 to 491 Hz and 79 to 80 degrees at
+       300 nA.
    * - F2
      - Leakage follows temperature, not the process corner.
      - A typical part dead at 85 C
@@ -417,15 +414,15 @@ and stand in signoff/pending.
      - Sign-off depends on the seed
      - The fallback is deselected in [spice] init (optran 0 1 1 0 10u 0),
        so a failed point voids the run. The comparator was bisected on the
-       failing seeds (doc/notes/comparator_op.rst): the turning point
-       belongs to the preamplifier's input pair and VREF filter near
-       1e-9 S, not to the comparator, which is unchanged. Holding the VREF
-       filter node during the transients' operating points was tried and
-       not kept (section 9 of that note). The repair in the drawn
-       preamplifier is not done.
-     - `make opseeds` on the landed netlist, 64 seeds, both ranges, three
-       corners: 377 of 384 points found, every sign-off seed among them.
-       Listed in signoff/pending (operating_point).
+       failing seeds and is unchanged (doc/notes/comparator_op.rst,
+       sections 1 to 9). Holding the shunt at fixed values then showed the
+       cause (sections 10 and 11): the tail's gate filter, a 3 MOhm line
+       that gmin pulled down, let the tail outgrow the folding sinks, so the
+       loop lost its gain, and where it came back Newton had to jump. The
+       filter is taken out of the drawn core and the tail's gate sits on
+       the reference diode (range B ENC 408 e- at typical, limit 1500).
+     - `make opseeds` on the new netlist, 64 seeds, both ranges, three
+       corners: the count is in doc/notes/comparator_op.rst, section 12.
    * - F4
      - A nodeset on OUT or thresholds at VDD still failed 2 of 32 seeds.
      - The suggested nodeset does not cure E3
@@ -456,10 +453,10 @@ and stand in signoff/pending.
        would land on OUTA at the first change to range A.
      - Undefined state; CI time
      - Built and drawn: a weak-inversion pseudo-resistor of 0.45 to
-       1.8 GOhm over corners, with its own replica, holding the plate at VSS
-       in range B. DRC, LVS and drawn_gain_ratio passed with it (9.66 to
-       9.75 over three samples a corner). Not landed: typical seed 2 lost
-       its range B operating point on the new core.
-     - Range B start-up at fast with the hold: 8,708 time points and
-       208,095 Newton iterations against 24,055 and 802,968. Listed in
-       signoff/pending (plate_hold).
+       1.8 GOhm over corners, with its own replica, holds the plate at VSS
+       in range B (doc/notes/timestep.rst, section 8). It had cost typical
+       seed 2 its range B point on the core that still had the tail filter
+       (E3); it went in with E3's repair.
+     - Range B start-up at fast with the hold, before E3's repair: 8,708
+       time points and 208,095 Newton iterations against 24,055 and
+       802,968. The whole run's channel_startup figures are in the README.

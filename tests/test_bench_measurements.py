@@ -238,21 +238,28 @@ def test_preamp_loop_without_gain_fails(tmp_path):
     assert code != 0 and "pm_deg" not in got
 
 
+SINK_LINES = ("XRSK", "XMSK", "XMSL", "XMSO")
+
+
 def sink_gm_eff(tmp_path, current=1e-9):
-    """Transconductance of the kit's sink over its level shift at CURRENT,
-    from a DC sweep of its gate with the drain at VREF."""
+    """Transconductance of the loop stand-in's sink at CURRENT, from a DC
+    sweep of its gate with IN at VREF. The sink's lines are read from the
+    stand-in itself; a lower gate draws more current."""
     models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+    lines = open(os.path.join(CASES, "standin_docafe_loop.spice")).read().splitlines()
+    sink = [line for line in lines if line.split()[:1] and line.split()[0] in SINK_LINES]
+    assert len(sink) == len(SINK_LINES), "the loop stand-in's sink is not complete"
     work = tmp_path / "sink"
     work.mkdir()
     (work / "sink.sp").write_text("\n".join([
         "sink transconductance",
         ".lib " + os.path.join(models, "models", "cornerMOShv.lib") + " mos_tt",
-        "Vd d 0 0.9",
-        "Vg g 0 0.9",
-        "XMSK d g s 0 sg13_hv_nmos w=0.5u l=20u",
-        "XMSL s s 0 0 sg13_hv_nmos w=0.5u l=20u",
+        ".lib " + os.path.join(models, "models", "cornerRES.lib") + " res_typ",
+        "Vdd vdd 0 3.3",
+        "Vd in 0 0.9",
+        "Vg sint 0 3.3"] + sink + [
         ".control",
-        "dc vg 0.5 1.4 0.5m",
+        "dc vg 3.3 0.5 -0.5m",
         "wrdata sink.txt -i(vd)",
         ".endc",
         ".end", ""]))
@@ -263,15 +270,18 @@ def sink_gm_eff(tmp_path, current=1e-9):
     gate = [float(row[0]) for row in rows]
     drain = [float(row[1]) for row in rows]
     k = next(i for i, value in enumerate(drain) if value >= current)
-    return (drain[k + 1] - drain[k - 1]) / (gate[k + 1] - gate[k - 1])
+    return abs((drain[k + 1] - drain[k - 1]) / (gate[k + 1] - gate[k - 1]))
 
 
 def servo_expected(servo, gm_eff):
-    """Crossover and margin of Rf Gs gm_eff Rb / ((1 + s Rb Cs)(1 + s / wp))."""
+    """Crossover and margin of Rf Gs gm_eff Rb / ((1 + s Rb Cs)(1 + s / wp)(1 + s Rf Cf)),
+    with no pole wp or Cf where the case has none."""
+    pole = 2 * math.pi * servo.get("pole_hz", 1e30)
+
     def loop(f):
         s = 2j * math.pi * f
         return (servo["rf"] * servo["gs"] * gm_eff * 1e13
-                / ((1 + s * 1e13 * servo["cs"]) * (1 + s / (2 * math.pi * servo["pole_hz"]))))
+                / ((1 + s * 1e13 * servo["cs"]) * (1 + s / pole) * (1 + s * servo["rf"] * servo.get("cf", 0))))
     low, high = 1e-3, 1e6
     for _ in range(200):
         middle = math.sqrt(low * high)
@@ -300,6 +310,46 @@ def test_preamp_loop_without_servo_fails(tmp_path):
                           params=loop_params(CASE["loop_range_a_worse"], CASE["servo_missing"]),
                           kit=True)
     assert code != 0 and "pm_deg" not in got and "servo_crossover_hz" not in got
+
+
+def leakage_params(case):
+    return {"standin_rf": case["rf"], "standin_cf": case["cf"], "standin_gs": case["gs"],
+            "standin_cs": case["cs"], "standin_slope_a": case["slope_a"],
+            "standin_slope_b": case["slope_b"], "standin_base": case["base"]}
+
+
+def leakage_run(tmp_path, case):
+    return run_bench(tmp_path, "leakage", recovery_wave(case["peak_a_mv"], case["bumps_a"]),
+                     recovery_wave(case["peak_b_mv"], case["bumps_b"]),
+                     standin="standin_docafe_leakage.spice", params=leakage_params(case), kit=True)
+
+
+@pytest.mark.parametrize("name", ["leakage_a_worse", "leakage_b_worse"])
+def test_leakage_known_answer(tmp_path, name):
+    case = CASE[name]
+    code, got = leakage_run(tmp_path, case)
+    # the servo holds the sink's DC current on the detector's leakage
+    change_a = 100 * ((1 + case["slope_a"] * 3e-7) / (1 + case["slope_a"] * 1e-9) - 1)
+    change_b = 100 * ((1 + case["slope_b"] * 3e-7) / (1 + case["slope_b"] * 1e-9) - 1)
+    residual_a = 100 * max(abs(height) for _, height in case["bumps_a"]) / case["peak_a_mv"]
+    residual_b = 100 * max(abs(height) for _, height in case["bumps_b"]) / case["peak_b_mv"]
+    crossover, margin = servo_expected(case, sink_gm_eff(tmp_path, 3e-7))
+    assert code == 0
+    assert got["gain_change_a_pct"] == pytest.approx(change_a, abs=0.01)
+    assert got["gain_change_b_pct"] == pytest.approx(change_b, abs=0.01)
+    assert got["gain_change_pct"] == pytest.approx(max(abs(change_a), abs(change_b)), abs=0.01)
+    assert got["baseline_shift_a_mv"] == pytest.approx(1e3 * case["base"] * 299e-9, abs=0.01)
+    assert got["baseline_shift_b_mv"] == pytest.approx(1e3 * case["base"] * 299e-9, abs=0.01)
+    for leakage in ("_1na", ""):
+        assert got[f"recovery_a{leakage}_pct"] == pytest.approx(residual_a, rel=2e-2)
+        assert got[f"recovery_b{leakage}_pct"] == pytest.approx(residual_b, rel=2e-2)
+    assert got["servo_crossover_hz"] == pytest.approx(crossover, rel=0.03)
+    assert got["servo_pm_deg"] == pytest.approx(margin, abs=1.5)
+
+
+def test_leakage_without_range_b_pulse_fails(tmp_path):
+    code, got = leakage_run(tmp_path, CASE["leakage_no_range_b_pulse"])
+    assert code != 0 and "gain_change_pct" not in got
 
 
 def startup_params(case):
@@ -413,7 +463,7 @@ def test_noise_known_answer(tmp_path):
     assert got["enc_e"] == pytest.approx(enc_b, rel=0.02)
     assert got["enc_a_e"] == pytest.approx(enc_a, rel=0.02)
     assert got["enc_r1_e"] == pytest.approx(got["enc_e"], rel=0.01)
-    for name in ["detector", "reset_b", "reset_off", "servo_sink", "servo_shift", "cancel",
+    for name in ["detector", "reset_b", "reset_off", "servo_sink", "servo_drive", "cancel",
                  "bias_core", "vref_pin"]:
         assert got[f"enc_{name}_e"] < 0.01 * got["enc_e"]
 

@@ -38,7 +38,11 @@ runs between the pair and the drops of PRE, PREA, comp and outa.
 
 Besides the ports, the internal nets that the channel's benches probe carry
 labels on their M3 tracks: vrf, vrfs, outa, tail, fold1, fold2, mirror, pbias,
-pbf, ncas, pcas, comp and range_a.
+ncas, pcas, comp and range_a.
+
+The tail's gate filter (MRT, a 0.5 by 55 um PMOS, and CT, a 5 pF MIM) was
+taken out of the core with its pbf track, and the tail's gate joined pbias
+(operating-point note, sections 10 and 11).
 
 doc/preamp_layout.png is generated from the GDS by layout/snapshot.py
 (`make layout_png`).
@@ -104,20 +108,20 @@ showed it.
 3. Figures
 ==========
 
-From `signoff extract signoff/preamp.toml preamp`, the layout adds
-0.73 fF from IN to PRE and none from IN to outa or VDD. IN also has 117 fF to
-the pair's tail (gate heads over the well and the M1 bus), 36 fF to fold1,
-31 fF to vss, 6.3 fF to PREA and 6.2 fF to fold2. Magic finds 1920 fF of wiring
-in all, 1766 fF before the plate hold was drawn.
+From `signoff extract signoff/preamp.toml preamp` on the core without the
+tail filter and with the plate hold, the layout adds 0.73 fF from IN to PRE
+and none from IN to outa or VDD. IN also has 117 fF to the pair's tail (gate
+heads over the well and the M1 bus), 36 fF to fold1, 32 fF to vss, 6.3 fF to
+PREA and 6.2 fF to fold2, as before. Magic finds 1797 fF of wiring in all
+(1920 fF with the filter and the hold, 1766 fF with the filter alone).
 
-The plate hold changed no coupling of IN. The comp track, which now runs on
-to MHR, gives comp 16.8 fF more (82.6 fF in all): 8.4 fF of it to outa,
-which only adds to the 4 pF, and 5.0 fF to vss. The hold line has 103 fF,
-91 fF of it to vss, and 0.9 fF to vrf, whose drop crosses MHS. hold_mid has
-6.7 fF. The area figure is 1.531e5 um2 against 1.523e5 before, as the
-channel holds two more tracks. With the hold drawn, drc and lvs pass,
-`make rules` meets LU.b and the wide-metal spacing, and the planted fault
-(the array's drop vias left out) still applies and still fails lvs.
+The hold changed no coupling of IN. The comp track, which runs on to MHR,
+has 78 fF: 39 fF to vss and 23 fF to outa, which only adds to the 4 pF. The
+hold line has 103 fF, 91 fF of it to vss, and 1.0 fF to vrf, whose drop
+crosses MHS; hold_mid has 6.7 fF. The area figure is 1.343e5 um2 (1.531e5
+with the filter and the hold, 1.523e5 before the hold). On this core drc
+and lvs pass in `signoff run signoff/preamp.toml` (SIGNOFF PASS, which also
+runs the planted fault: the array's drop vias left out fail lvs).
 
 Magic extracts the body of RFX as a node of its own, with 13.3 fF to vss and
 under 0.1 fF to vrf and vrfs, and sign-off ties that node to ground through

@@ -57,3 +57,19 @@ only the tail gate is filtered. With the final preamplifier and reset the
 bench gives 416 e- at typical (bias core 31 e-). The filter resistance keeps
 1 pS to ground under 1 mV of offset at slow (0.98 mV) and R C^2 at least
 3.9e-14 ohm F^2 at fast.
+
+4. Tail gate filter taken out
+=============================
+
+The tail gate filter's resistor was in fact 3 MOhm at typical (6.3 at slow),
+not the 1 MOhm of the table above, and while ngspice stepped gmin its line
+sank far enough that the tail outgrew the folding sinks and the loop lost
+its gain: the turning point behind the lost operating points
+(doc/notes/comparator_op.rst, sections 10 and 11). The filter was taken out
+and the tail's gate sits on the reference diode. On that core, with the
+plate hold and the 300 nA leakage servo (doc/notes/leakage.rst), the noise
+bench at typical printed 364.8, 408.1 and 442.2 e- at -40, 27 and 85 C,
+against the 1500 e- limit, and the bias core's share is 4.5 to 6.2 e-:
+with the VREF filter in place its noise no longer reaches the input through
+the tail in any measurable amount. The servo's sink and drive give 86 to
+112 e- each.

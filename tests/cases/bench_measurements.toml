@@ -407,3 +407,50 @@ dead_400fc_us = 1500.0
 reset_current_na = 2.0
 full_scale_rate_khz = 5.0
 recovery_a_us = 200.0
+
+# Leakage: the stand-in's OUT gain follows the sink's DC current I, so its
+# change from 1 nA to 300 nA is slope x I in each range, and the baseline
+# moves base x I. Range A's change is the larger in the first case (-1.49 %
+# against +0.60 %) and range B's in the second. The bumps give 0.5 % and
+# 0.25 % in range A, 0.4 % and 0.2 % in range B, all inside the bench's
+# window after 15 us, scaled with the pulse. The servo is that of
+# servo_plain with 1 pF across Rf, so the reset pole (3.2 kHz) costs margin.
+[leakage_a_worse]
+peak_a_mv = 1400.0
+bumps_a = [[60.0, -7.0], [150.0, 3.5]]
+peak_b_mv = 1500.0
+bumps_b = [[60.0, 6.0], [150.0, -3.0]]
+slope_a = -5e4
+slope_b = 2e4
+base = 1e4
+rf = 50e6
+gs = 2e-9
+cs = 5e-12
+cf = 1e-12
+
+[leakage_b_worse]
+peak_a_mv = 1400.0
+bumps_a = [[60.0, -7.0], [150.0, 3.5]]
+peak_b_mv = 1500.0
+bumps_b = [[60.0, 6.0], [150.0, -3.0]]
+slope_a = 2e4
+slope_b = -5e4
+base = -1e4
+rf = 50e6
+gs = 2e-9
+cs = 5e-12
+cf = 1e-12
+
+# no range B pulse: the bench must fail rather than report a gain change
+[leakage_no_range_b_pulse]
+peak_a_mv = 1400.0
+bumps_a = []
+peak_b_mv = 0.0
+bumps_b = []
+slope_a = -5e4
+slope_b = 2e4
+base = 1e4
+rf = 50e6
+gs = 2e-9
+cs = 5e-12
+cf = 1e-12

@@ -37,8 +37,12 @@ Rl    vgref 0     1g
 Vs    sint  0     1
 XMFB  0 0 0 0 sg13_hv_pmos w=1u l=1u
 XMFA  0 0 0 0 sg13_hv_pmos w=1u l=1u
-XMSK  0 0 0 0 sg13_hv_nmos w=1u l=1u
+XMSO  0 0 0 0 sg13_hv_nmos w=1u l=1u
 XMSL  0 0 0 0 sg13_hv_nmos w=1u l=1u
+XMSK  0 0 0 0 sg13_hv_pmos w=1u l=1u
+XMSI  0 0 0 0 sg13_hv_pmos w=1u l=1u
+XMSJ  0 0 0 0 sg13_hv_nmos w=1u l=1u
+XRSK  0 0 0 rhigh w=1u l=10u
 .ends standin_noise_reset
 
 .subckt standin_noise_shaper r1n
