@@ -387,3 +387,37 @@ filter had cut the bias core's share of the range B noise from 109 to
 1500 e-. The noise bench's figure on the new core is in the noise note.
 The compensation plate's hold (timestep note, section 8) went in with the
 same change.
+
+12. Count over seeds on the new core
+====================================
+
+`make opseeds` (64 seeds a corner, both ranges) on the netlist that landed
+with the fix: the core without the tail filter and with the plate hold,
+extracted and with its fingers merged, and the 300 nA leakage servo in the
+reset block. Every point was found, and none was off VREF by more than
+50 mV or had a discriminator up.
+
+.. list-table:: Operating points found, 64 seeds a corner, new core
+   :header-rows: 1
+
+   * - Corner
+     - Range A (Newton iterations)
+     - Range B (Newton iterations)
+   * - typical
+     - 64 of 64 (7,846 to 18,250)
+     - 64 of 64 (9,522 to 16,181)
+   * - slow
+     - 64 of 64 (10,334 to 21,440)
+     - 64 of 64 (10,163 to 19,816)
+   * - fast
+     - 64 of 64 (6,861 to 15,370)
+     - 64 of 64 (8,307 to 13,551)
+
+The whole count took 115 CPU-minutes (18 minutes on seven cores). The
+servo's integrator and catch add failed gmin steps of their own: the same
+core with the old servo found its points in 2,573 to 16,645 iterations
+(section 10).
+
+A trial with itl2 = 300 instead of 1000 (24 seeds a corner) cut the found
+points to 2,664 to 8,116 iterations but lost slow seed 24 in range A, so
+the option stays at 1000.
