@@ -520,3 +520,14 @@ point behind those losses was the tail's filtered gate line, not the hold
 (operating-point note, sections 10 and 11). The hold went into the core
 together with the removal of that filter, and the figures of the whole run
 on that core are in the README.
+
+On the core without the tail filter and with the hold (before the new
+servo went in), `signoff sim signoff/docafe.toml channel_startup --corner
+fast` took 22.9 minutes of wall time for the range B run, on a machine
+whose eight cores were busy with other runs, and 36 seconds for range A;
+settle_ms was 17.388 and 42.332 ms. A first 2 ms of the range B run
+(power-up and the first swing of OUTA) took 2,669 time points, 716 of them
+rejected, and 32,331 Newton iterations. As the run's wall time depends on
+the machine's load and is close to sign-off's 30-minute default, the bench
+allows 60 minutes (minutes = 60 in signoff/docafe.toml); why the range B
+start-up at fast needs so many more steps than range A is not found.
