@@ -77,7 +77,7 @@ op
 let off_in = abs(v(in1) - v(vref1)) + abs(v(in2) - v(vref2)) + abs(v(in3) - v(vref3))
 let off_pre = abs(v(pre1) - v(in1)) + abs(v(pre2) - v(in2)) + abs(v(pre3) - v(in3))
 let off_vrf = abs(v(xol.vrf) - v(vref1)) + abs(v(xa.vrf) - v(vref2)) + abs(v(xb.vrf) - v(vref3))
-* the servo's and the gate buffer's offsets reach 11 and 8 mV at 4 sigma
+* the servo's and the gate buffer's offsets reach 11 and 13 mV at 4 sigma
 if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vrf gt 1e-3)
   echo "preamp_block: slow node off at the operating point (IN $&off_in, PRE $&off_pre, VREF filter $&off_vrf V)"
   quit 1

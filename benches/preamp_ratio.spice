@@ -53,7 +53,7 @@ foreach range 0 1
   reset
   op
   * IN from VREF, PRE from IN and the reset gate line from its replica, in
-  * mV. The servo's and the gate buffer's offsets reach 11 and 8 mV at 4 sigma, and
+  * mV. The servo's and the gate buffer's offsets reach 11 and 13 mV at 4 sigma, and
   * an unsettled point is 50 mV off or more.
   let in_off_mv = 1000 * (v(in) - v(vref))
   let pre_off_mv = 1000 * (v(pre) - v(in))

@@ -55,7 +55,7 @@ foreach range 0 1
     let off_pre = abs(v(pre) - v(in))
     let off_vg = abs(v(vg) - v(xrst.vgref))
     let off_vrf = abs(v(xpre.vrf) - v(vref))
-    * the servo's and the gate buffer's offsets reach 11 and 8 mV at 4 sigma
+    * the servo's and the gate buffer's offsets reach 11 and 13 mV at 4 sigma
     if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
       echo "reset_block: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
       quit 1

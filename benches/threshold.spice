@@ -131,7 +131,7 @@ while done = 0
     let off_pre = abs(v(xdut.pre)[0] - v(in)[0])
     let off_vg = abs(v(xdut.vg)[0] - v(xdut.xrst.vgref)[0])
     let off_vrf = abs(v(xdut.xpre.vrf)[0] - v(vref)[0])
-    * the servo's and the gate buffer's offsets reach 11 and 8 mV at 4 sigma
+    * the servo's and the gate buffer's offsets reach 11 and 13 mV at 4 sigma
     if (off_in gt 5e-3) or (off_pre gt 15e-3) or (off_vg gt 15e-3) or (off_vrf gt 1e-3)
       echo "threshold: slow node off at the operating point (IN $&off_in, PRE $&off_pre, gate line $&off_vg, VREF filter $&off_vrf V)"
       quit 1

@@ -33,10 +33,10 @@ XCQ   vgref vss   cap_cmim w=36.5u l=36.5u                  $ 2 pF against the b
 * A follower drives the 80 unit gates, so the charge of the 18 switched gates
 * at a range change is removed in microseconds. Its offset is common to Mf and
 * Mz and moves only the decay constant, not the cancellation.
-XMBA  bmir  vgref btail btail sg13_hv_pmos w=8u  l=8u  $ + input, 64 um2: 2 by 2 um gave 4.7 mV sigma at slow
-XMBB  vg    vg    btail btail sg13_hv_pmos w=8u  l=8u  $ - input, unity feedback
-XMBC  bmir  bmir  vss   vss   sg13_hv_nmos w=20u l=8u  $ wide, saturates near 0.1 V; long for 1.6 mV sigma with the pair
-XMBD  vg    bmir  vss   vss   sg13_hv_nmos w=20u l=8u  $ wide, saturates near 0.1 V
+XMBA  bmir  vgref btail btail sg13_hv_pmos w=4u  l=4u  $ + input, 16 um2: 2 by 2 um gave 4.7 mV sigma at slow
+XMBB  vg    vg    btail btail sg13_hv_pmos w=4u  l=4u  $ - input, unity feedback
+XMBC  bmir  bmir  vss   vss   sg13_hv_nmos w=20u l=4u  $ wide, saturates near 0.1 V; 2.7 mV sigma with the pair
+XMBD  vg    bmir  vss   vss   sg13_hv_nmos w=20u l=4u  $ wide, saturates near 0.1 V
 
 * ---------------------------------------------------------------- reset units
 * One unit for each 0.1 pF feedback unit, 58 um2 each so that the two range B

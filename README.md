@@ -24,7 +24,8 @@ The channel is built from six cells, which circuits/docafe.spice connects.
   detector ── IN ──┬──[ Cf units 2 / 20 x 0.1 pF, drawn array ]──┐        │
   (10 pF, 1 nA)    ├──[ Mf units 2 / 20, wells on VREF ]─────────┤ reset  │
                    │   gate line: replica, follower, 20 pF       │        │
-                   │   leakage servo: NMOS pair, 5 pF, sink      │        │
+                   │   leakage servo: NMOS pair, 16 pF Miller,   │        │
+                   │   V-to-I sink on rhigh (300 nA at 85 C)     │        │
                    └─(-)[ folded cascode ]─[ follower ]── PRE ──[ Cd || Mz ]──[ R1 ]──┬─(-)[ gain_ota ]──┬── OUT
   VREF ──[ pseudo-R 0.6 GOhm, 12 pF ]──(+)  preamp              shaper               │  (+) VREF        │
           (shorted while SETTLE is high)                                             └──[ R2 || C2 ]────┤
@@ -130,8 +131,10 @@ Two commands do all set-up and checking.
 | `make channel` | the main job: the channel bench at the typical corner, on the extracted preamplifier core |
 | `make check` | the tests: pytest on the gm/ID generator, on the layout rule script and on the measurements of every bench (run on stand-ins with known answers), the layout rule check of the drawn core, then `signoff run` on every configuration in signoff/, and signoff/pending |
 
-`make` builds the gm/ID tables into build/gmid and the drawn preamplifier
-core into build/gds/preamp.gds (no GDS is committed). `make layout_png`
+`make` builds the gm/ID tables into build/gmid, the drawn preamplifier
+core into build/gds/preamp.gds (no GDS is committed) and its extracted
+netlist with merged fingers into build/extracted (`signoff extract` and
+tools/merge_fingers.py), which the channel's benches simulate. `make layout_png`
 redraws doc/preamp_layout.png. `.ci/run` installs pytest and gdstk and runs
 `make` and `make check`.
 
@@ -142,7 +145,6 @@ note.
 |---|---|---|
 | `make overload` | dead time after 100 and 400 fC in range B, full-scale rate in range A, at the three corners | doc/notes/overload.rst |
 | `make opseeds` | the channel's operating point in both ranges over 64 mismatch seeds a corner, with ngspice's transient fallback off | doc/notes/comparator_op.rst |
-| `make extract` | Magic's netlist of the core and a copy with its parallel fingers merged (tools/merge_fingers.py), not used by the sign-off yet | doc/design_review.rst, E1 |
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit
 under PDK_ROOT with its KLayout PCells, KLayout's Python module, GNU make,
