@@ -420,4 +420,105 @@ core with the old servo found its points in 2,573 to 16,645 iterations
 
 A trial with itl2 = 300 instead of 1000 (24 seeds a corner) cut the found
 points to 2,664 to 8,116 iterations but lost slow seed 24 in range A, so
-the option stays at 1000.
+the option stayed at 1000 then. The count above ran before the reset's
+gate buffer was resized (doc/notes/gate_buffer.rst), which draws the
+mismatch anew; section 13 gives the counts on the netlist with the resized
+buffer.
+
+13. Where the stepping spends its iterations, and itl2
+======================================================
+
+A whole CI run on the netlist with the resized gate buffer took 179
+CPU-minutes, and a timed run of single samples showed the operating point
+as most of each channel run: 17 s of a 43 s threshold sample at typical,
+20 s of each 23 s range of a ratio sample, 20 to 25 s of each 40 s range
+of a recovery sample.
+
+To see where the iterations go, one deck (typical, seed 1, range A,
+without rshunt) ran the operating point with the shunt held at fixed
+values, as in section 10, counted the Newton iterations of each point and
+printed every node. Each point steps down from 1e-2 S on its own, so the
+difference between two rows is the cost of the stretch between them.
+
+.. list-table:: Newton iterations to reach each shunt, and what moved
+   :header-rows: 1
+
+   * - gshunt (S)
+     - Iterations
+     - Largest change from the row above
+   * - 1e-7
+     - 1,184
+     -
+   * - 1e-8
+     - 2,560
+     - both comparators' second-stage outputs, 0 to 3.3 V
+   * - 3e-9
+     - 5,821
+     - the gain stage's first-stage node, 0.90 to 1.66 V
+   * - 3e-11
+     - 5,837
+     - the servo mirror and the VREF filter node, by 0.2 to 0.3 V
+   * - 1e-11
+     - 11,951
+     - the servo integrator sint, 0 to 2.66 V, and the sink's source
+       node, 1.4 to 3.3 V
+   * - 1e-12
+     - 15,987
+     - sint and the sink mirror, by 0.07 V
+   * - 1e-14
+     - 15,997
+     - under 10 mV
+
+Two thirds of the cost is the servo: its input pair runs on about 40 pA a
+side, so a shunt of a few 1e-11 S on its mirror nodes carries as much as
+the pair, and the integrator has no gain until the shunt falls below
+that; then sint jumps from VSS to its working level, and the steps about
+the jump are the ones that take hundreds of iterations each. The
+comparators and the gain stage add the rest. A larger servo current would
+move the jump to a larger shunt but also raise the servo's
+transconductance, which F1 of the design review holds under 1/R; it is
+not tried here.
+
+ngspice's dynamic gmin stepping widens its step after one that took under
+a quarter of itl2 and narrows it after one that took over three quarters,
+and gives a step up to itl2 iterations before it calls it failed. With a
+smaller itl2 a step that is going badly is cut short and retried narrower
+sooner. `make opseeds` (64 seeds a corner, both ranges) on the netlist
+with the resized buffer, with itl2 changed in the [spice] options of
+signoff/docafe.toml and nothing else:
+
+.. list-table:: Operating points found with each itl2
+   :header-rows: 1
+
+   * - itl2
+     - Found
+     - Newton iterations (mean)
+     - CPU time of the count
+   * - 1000 (seeds 1 to 16 only)
+     - 96 of 96
+     - 7,764 to 20,059 (12,427)
+     - 20 minutes
+   * - 500
+     - 384 of 384
+     - 3,460 to 13,170 (6,762; 6,705 on seeds 1 to 16)
+     - 47 minutes
+   * - 400
+     - 384 of 384
+     - 2,860 to 10,495 (5,677; 5,630 on seeds 1 to 16)
+     - 41 minutes
+   * - 200
+     - 358 of 384: lost typical 58 in range A, typical 22 and 27 in
+       range B, 11 slow seeds in range A and 12 in range B
+     - 1,658 to 17,731 on the points found
+     - 35 minutes
+
+A lost point at itl2 = 200 cost 17,800 to 19,500 iterations before it
+failed, as the steps narrow to nothing, so a fast first try with a slower
+second one would not pay. No found point was off VREF by more than 50 mV
+or had a discriminator up, and the points that both settings found agree
+within a microvolt or so (typical seed 1 with 500 and with 1000: IN
+1.1049 mV off VREF in range A with both, 1.1069 and 1.1072 mV in range B;
+OUT in range B 0.5749 and 0.5747 mV off). The [spice] options of both sign-off
+configurations now set itl2 = 500, one step above the lowest setting that
+found every point; the drawn core's ratio bench gave the same 9.70 to
+9.76 with it in 11.0 minutes of run time, against 19.9.
