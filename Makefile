@@ -80,9 +80,13 @@ OPSEEDS_FLAGS ?=
 opseeds:
 	$(PYTHON) tools/op_seeds.py $(OPSEEDS_FLAGS)
 
-# range B noise at 85 C with 150 nA of leakage, for the datasheet; not a row
+# range B noise at 85 C with 150 nA of leakage, for the datasheet; not a row.
+# enc_b is specified with the 1 nA detector, so its rows miss here and
+# signoff sim exits 1; any other failure (2, a crash) stops the target.
 noise_hot:
-	signoff sim signoff/docafe.toml noise --corner typical,slow,fast --at temp=85,leakage=150n --out build/signoff/noise_hot
+	@signoff sim signoff/docafe.toml noise --corner typical,slow,fast --at temp=85 --at leakage=150e-9 --out build/signoff/noise_hot; \
+	status=$$?; [ $$status -le 1 ] || exit $$status; \
+	grep -H '^enc_e = ' build/signoff/noise_hot/spec/noise/*/run.log
 
 clean:
 	rm -rf build

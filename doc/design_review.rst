@@ -364,10 +364,13 @@ preamplifier's tail gate filter (E3); with it taken out, all three went in.
        The channel's benches simulate the core with its parallel fingers
        merged (make extract, tools/merge_fingers.py: 121 MOS instances
        written as 36), and with E3's repair an operating point costs about
-       half the Newton iterations. Locked samples, corners and limits
-       unchanged.
-     - CPU and wall time of the whole run, with the per-bench sums, in the
-       README, and signoff/pending (ci_time) while over 150 CPU-minutes.
+       half the Newton iterations. itl2 = 500 instead of 1000 halves them
+       again and still finds all 384 points of `make opseeds`
+       (doc/notes/comparator_op.rst, section 13). Locked samples, corners
+       and limits unchanged.
+     - The whole clean-clone run: 146.0 CPU-minutes and 19.6 minutes on 8
+       cores (179.4 and 24.6 with itl2 = 1000), per-bench sums in the
+       README.
    * - F3
      - The old search stops after seven passes whatever its bracket, so it
        is no reference as it stands.
@@ -394,8 +397,10 @@ preamplifier's tail gate filter (E3); with it taken out, all three went in.
      - A Miller integrator driving a PMOS V-to-I stage on 3.2 MOhm of
        rhigh, mirrored onto IN (doc/notes/leakage.rst).
      - Row leakage (benches/leakage.spice, 85 C and 2.7 V on tt, ss and ff,
-       300 nA): larger gain change 0.0076 to 0.025 % in `signoff sim`; the
-       whole run's figure is in the README.
+       300 nA): larger gain change 0.0076 to 0.025 % in `signoff sim`, 0.015
+       to 0.035 % in the whole run (README). Range B ENC at 85 C with 150 nA
+       from .noise, outside CI: 1256 to 1712 e- (`make noise_hot`,
+       doc/notes/leakage.rst, section 6).
    * - F1
      - A plain sink that carries 300 nA puts the servo crossover near 40 kHz,
        next to the reset pole.
@@ -422,7 +427,9 @@ preamplifier's tail gate filter (E3); with it taken out, all three went in.
        filter is taken out of the drawn core and the tail's gate sits on
        the reference diode (range B ENC 408 e- at typical, limit 1500).
      - `make opseeds` on the new netlist, 64 seeds, both ranges, three
-       corners: the count is in doc/notes/comparator_op.rst, section 12.
+       corners: 384 of 384 (doc/notes/comparator_op.rst, section 12), and
+       again 384 of 384 with the resized gate buffer and itl2 = 500
+       (section 13).
    * - F4
      - A nodeset on OUT or thresholds at VDD still failed 2 of 32 seeds.
      - The suggested nodeset does not cure E3

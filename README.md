@@ -41,86 +41,86 @@ The drawn preamplifier core (`make layout`, snapshot by `make layout_png`):
 
 The table gives the figures of the clean-clone `.ci/run` of this landing
 (`make check`, which runs `signoff run` on signoff/docafe.toml and
-signoff/preamp.toml), read from its run logs while it ran on this machine's
-8 cores. Every channel row simulates the transistors: the preamplifier core
-from its extracted layout (Magic, capacitances only), and the bias, reset,
-shaper, gain stage and comparators from their schematic netlists, which are
-not drawn yet. No figure comes from a model. Where a row runs at several
-corners or samples, the range over them is given. When this was written,
-every run of signoff/docafe.toml had ended but the channel start-up run in
-range B at fast, and none of signoff/preamp.toml had started;
-the rows of those benches give the runs that had ended, and the
-drawn_gain_ratio row gives the figure of the run before.
+signoff/preamp.toml), read from its run logs and its report tables. Every
+channel row simulates the transistors: the preamplifier core from its
+extracted layout (Magic, capacitances only, fingers merged), and the bias,
+reset, shaper, gain stage and comparators from their schematic netlists,
+which are not drawn yet; `signoff` labels such rows "met on the schematic"
+because of those five. No figure comes from a model. Where a row runs at
+several corners or samples, the range over them is given.
 
 | Row | Figure | Value | Corners | Limit | Status |
 |---|---|---|---|---|---|
 | main_typical | channel.errors | 0 | typical | 0 | met |
-| main_corners | channel.errors | 0 (range B baseline -7.2 to -14.9 mV) | all | 0 | met |
+| main_corners | channel.errors | 0 (range B baseline -1.2 to -3.1 mV) | all | 0 | met |
 | gain_a | transfer.gain_mv_fc | 3.15 to 3.82 mV/fC | all | 2.8 to 4.2 | met |
-| gain_ratio | ratio.gain_ratio | 10.01 to 10.09 | all, 10 samples each | 9.5 to 10.5 | met |
-| enc_b | noise.enc_e | 340 to 438 e- (393 at typical, 27 C) | all, -40 to 85 C | 1500 | met |
-| enc_b_typical (stretch) | noise.enc_e | 393 e- | typical | 800 | met |
-| linearity | transfer.inl_pct | 0.25 to 0.84 % FS | all | 1 | met |
-| recovery_a | recovery.residual_a_pct | 0.019 to 0.67 % | all | 1 | met |
-| recovery_b | recovery.residual_b_pct | 0.16 to 0.67 % | all | 1 | met |
-| recovery_a_samples | recovery.residual_a_pct | 0.0046 to 0.733 % | all, 10 samples each | 1 | met |
-| recovery_b_samples | recovery.residual_b_pct | 0.137 to 0.733 % | all, 10 samples each | 1 | met |
-| threshold_lo | threshold.error_lo_fc | -1.91 to 3.66 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
-| threshold_hi | threshold.error_hi_fc | -1.58 to 4.74 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
+| gain_ratio | ratio.gain_ratio | 10.03 to 10.13 | all, 10 samples each | 9.5 to 10.5 | met |
+| enc_b | noise.enc_e | 354 to 456 e- (408 at typical, 27 C) | all, -40 to 85 C | 1500 | met |
+| enc_b_typical (stretch) | noise.enc_e | 408 e- | typical | 800 | met |
+| linearity | transfer.inl_pct | 0.26 to 0.84 % FS | all | 1 | met |
+| recovery_a | recovery.residual_a_pct | 0.0077 to 0.67 % | all | 1 | met |
+| recovery_b | recovery.residual_b_pct | 0.047 to 0.69 % | all | 1 | met |
+| recovery_a_samples | recovery.residual_a_pct | 0.0034 to 0.75 % | all, 10 samples each | 1 | met |
+| recovery_b_samples | recovery.residual_b_pct | 0.038 to 0.76 % | all, 10 samples each | 1 | met |
+| threshold_lo | threshold.error_lo_fc | -2.12 to 3.85 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
+| threshold_hi | threshold.error_hi_fc | -1.74 to 5.12 fC (mean +-3 sigma of each corner) | all, 30 samples each | +-10 | met |
 | power | power.power_mw | 2.29 mW | typical | 3.5 | met |
 | preamp_open_loop | preamp_loop.open_loop_db | 84.8 to 88.0 dB | all | 70 | met |
-| preamp_phase_margin | preamp_loop.pm_deg | 67.5 to 74.4 deg (worst of both main loops and the servo; servo crossover 85 to 99 Hz) | all | 45 | met |
+| preamp_phase_margin | preamp_loop.pm_deg | 67.5 to 74.2 deg (worst of both main loops and the servo; servo crossover 22 to 29 Hz at 1 nA) | all | 45 | met |
 | gain_stage_phase_margin | gain_loop.pm_deg | 70.2 to 77.1 deg | all | 45 | met |
-| bias_startup | startup.settle_us | 0.32 to 2.9 us | all | 50 | met |
-| channel_startup | channel_startup.settle_ms | 24.7 to 42.4 ms (range A the later; range B 16.9 to 17.9 ms; each range a run of its own) | all, both ranges | 50 | met |
-| supply_step | supply_step.false_pulses | 0 (baseline excursion 4.1 to 5.3 mV in range A, 19.4 to 33.8 mV in range B) | all, both ranges | 0 | met |
-| drawn_gain_ratio | preamp_ratio.gain_ratio | 9.66 to 9.76 | all, 10 samples each | 9.5 to 10.5 | met (signoff/preamp.toml: DRC, LVS and extraction pass, area 0.152 mm2) |
+| bias_startup | startup.settle_us | 0.32 to 2.94 us | all | 50 | met |
+| channel_startup | channel_startup.settle_ms | 15.0 to 20.4 ms (range A 15.0 at every corner; range B 15.0 to 20.4, slow the latest; each range a run of its own) | all, both ranges | 50 | met |
+| supply_step | supply_step.false_pulses | 0 (baseline excursion 5.0 to 6.1 mV in range A, 28.0 to 47.6 mV in range B) | all, both ranges | 0 | met |
+| leakage (project row) | leakage.gain_change_pct | 0.015 to 0.035 % (300 nA against 1 nA; baseline within 5 uV, recovery at 10 us 0.61 to 0.62 % in range B; servo crossover 245 to 493 Hz, 79.0 to 80.2 deg) | tt, ss, ff at 85 C and 2.7 V | 1 | met |
+| drawn_gain_ratio | preamp_ratio.gain_ratio | 9.70 to 9.76 | all, 10 samples each | 9.5 to 10.5 | met (signoff/preamp.toml: DRC, LVS and extraction pass, area 0.134 mm2) |
 | model_agreement, logic, flow | | not built | | | pending |
-| leakage, plate hold, CI time | | not landed or over | | | pending (signoff/pending) |
 
-Every row of the channel whose runs had ended is met at every corner, and no
+Every row of the channel that is built is met at every corner, and no
 operating point of the run was lost, with ngspice's transient fallback
-deselected.
+deselected. docafe ends SIGNOFF OPEN, because the rows of the model, the
+logic and the flow are not built (signoff/pending); preamp ends SIGNOFF
+PASS.
 
-The clean-clone `.ci/run` (with an empty HOME, under bash's `time`) had run
-for 54 minutes when this was written and had not ended, so its CPU and wall
-time are not recorded here. Its sign-off runs had by then taken 369 minutes
-of run time summed over the runs, which the 8 cores share, so the whole run
-is well over the 150 CPU-minutes that a 2-core machine allows; the item is
-open in signoff/pending (ci_time). Its tail is again the channel start-up
-run in range B at fast, whose compensation plate floats (E6). The table
-gives the sums of the runs' wall times for each bench at that point.
+The clean-clone `.ci/run` (with an empty HOME, under bash's `time`, on this
+machine's 8 cores) took 19 minutes 39 seconds of wall time and 146.0
+CPU-minutes (145.0 user, 1.0 system), within the 150 CPU-minutes that a
+2-core machine allows in CI's 120 minutes; it was not run on 2 cores. The
+same run before the solver change below took 24.6 minutes and 179.4
+CPU-minutes. The table gives, for each bench, the number of runs and the
+sum of their run times, from the times of each run's deck and log.
 
-| Bench | Runs ended | Sum of run times |
-|---|---|---|
-| threshold | 90 | 121 min |
-| recovery | 33 | 106 min |
-| ratio | 30 | 60 min |
-| noise | 10 | 31 min |
-| channel | 3 | 12 min |
-| channel_startup | 5 of 6 | 11 min |
-| preamp_loop | 3 | 10 min |
-| supply_step | 3 | 9 min |
-| transfer | 3 | 9 min |
-| power, startup, gain_loop | 7 | 2 min |
+| Configuration | Bench | Runs | Sum of run times |
+|---|---|---|---|
+| docafe | threshold | 90 | 54.1 min |
+| docafe | recovery | 33 | 33.9 min |
+| docafe | channel_startup | 6 | 12.4 min |
+| preamp | preamp_ratio | 30 | 11.0 min |
+| docafe | ratio | 30 | 10.0 min |
+| docafe | noise | 10 | 7.7 min |
+| docafe | supply_step | 3 | 4.4 min |
+| docafe | channel | 3 | 3.4 min |
+| docafe | leakage | 3 | 3.2 min |
+| docafe | preamp_loop | 3 | 2.7 min |
+| docafe | transfer | 3 | 2.0 min |
+| docafe | power, startup, gain_loop | 7 | 0.6 min |
 
-The threshold bench now finds both firing charges in one transient from one
+The rest, about 1.5 minutes, is the build (gm/ID tables, the drawn core and
+its extraction), pytest and the DRC, LVS and extraction of the core. The
+threshold bench finds both firing charges in one transient from one
 operating point, stopped and resumed between passes 5 ms apart
-(doc/notes/threshold_search.rst); on the landed netlist it agrees with the
-old search run to 0.1 fC within 0.08 fC on the low comparator and 0.20 fC on
-the high one. The operating point is the larger cost of every other bench.
-Three changes that would have cut it or closed review findings (the merged
-fingers of the core, a leakage servo for 300 nA and a hold on the
-compensation plate) each drew the mismatch of the sign-off samples anew and
-lost a sign-off operating point at slow, so they are held back
-(doc/design_review.rst, section 5, and signoff/pending). ngspice's transient
-fallback is now deselected, so an operating point that gmin and source
-stepping do not find voids its run instead of passing unseen.
+(doc/notes/threshold_search.rst). The operating point was still the
+larger part of most runs; the [spice] options now give each gmin step at
+most 500 Newton iterations instead of 1000, which finds every one of 384
+points over 64 seeds, both ranges and three corners in about half the
+iterations (doc/notes/comparator_op.rst, section 13).
 
 The crossings of process, supply and passives (doc/notes/crossings.rst),
 the design review with its figures (doc/design_review.rst) and the notes on
 each design failure (doc/notes/) come from single runs; each names its
-source.
+source. The notes on overload and dead time (doc/notes/overload.rst) and on
+the ratio at PRE and at OUT (doc/notes/gain_ratio.rst) were run on the
+netlists that stood when they were written, before the leakage servo and
+the reset's gate buffer took their present form.
 
 ## 3. Set-up and use
 
@@ -145,6 +145,7 @@ note.
 |---|---|---|
 | `make overload` | dead time after 100 and 400 fC in range B, full-scale rate in range A, at the three corners | doc/notes/overload.rst |
 | `make opseeds` | the channel's operating point in both ranges over 64 mismatch seeds a corner, with ngspice's transient fallback off | doc/notes/comparator_op.rst |
+| `make noise_hot` | range B ENC at 85 C with 150 nA of detector leakage, from .noise | doc/notes/leakage.rst, section 6 |
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit
 under PDK_ROOT with its KLayout PCells, KLayout's Python module, GNU make,
