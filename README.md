@@ -84,10 +84,13 @@ PASS.
 The clean-clone `.ci/run` (with an empty HOME, under bash's `time`, on this
 machine's 8 cores) took 19 minutes 39 seconds of wall time and 146.0
 CPU-minutes (145.0 user, 1.0 system), within the 150 CPU-minutes that a
-2-core machine allows in CI's 120 minutes; it was not run on 2 cores. The
-same run before the solver change below took 24.6 minutes and 179.4
-CPU-minutes. The table gives, for each bench, the number of runs and the
-sum of their run times, from the times of each run's deck and log.
+2-core machine allows in CI's 120 minutes; it was not run on 2 cores. A
+second clean-clone run, after this README and the noise_hot target were
+edited, printed the same figures to the last digit in 19 minutes 48
+seconds and 142.1 CPU-minutes (141.1 user, 1.0 system). The same run
+before the solver change below took 24.6 minutes and 179.4 CPU-minutes.
+The table gives, for each bench of the first run, the number of runs and
+the sum of their run times, from the times of each run's deck and log.
 
 | Configuration | Bench | Runs | Sum of run times |
 |---|---|---|---|
