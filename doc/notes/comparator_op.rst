@@ -457,7 +457,7 @@ difference between two rows is the cost of the stretch between them.
      - the gain stage's first-stage node, 0.90 to 1.66 V
    * - 3e-11
      - 5,837
-     - the servo mirror and the VREF filter node, by 0.2 to 0.3 V
+     - the servo mirror by 0.34 V and the VREF filter node by 0.27 V
    * - 1e-11
      - 11,951
      - the servo integrator sint, 0 to 2.66 V, and the sink's source

@@ -530,4 +530,6 @@ settle_ms was 17.388 and 42.332 ms. A first 2 ms of the range B run
 rejected, and 32,331 Newton iterations. As the run's wall time depends on
 the machine's load and is close to sign-off's 30-minute default, the bench
 allows 60 minutes (minutes = 60 in signoff/docafe.toml); why the range B
-start-up at fast needs so many more steps than range A is not found.
+start-up at fast needs so many more steps than range A is not found. In the
+clean-clone run with the present servo, the 4 by 4 um gate buffer and
+itl2 = 500 the range B run at fast took 5.8 minutes and range A 16 seconds.

@@ -107,8 +107,10 @@ the sum of their run times, from the times of each run's deck and log.
 | docafe | transfer | 3 | 2.0 min |
 | docafe | power, startup, gain_loop | 7 | 0.6 min |
 
-The rest, about 1.5 minutes, is the build (gm/ID tables, the drawn core and
-its extraction), pytest and the DRC, LVS and extraction of the core. The
+The sums (145.4 minutes) are wall times of single-thread runs that shared
+the 8 cores, so they only approximate each bench's CPU time; the build
+(gm/ID tables, the drawn core and its extraction), pytest and the core's
+DRC, LVS and extraction take the rest. The
 threshold bench finds both firing charges in one transient from one
 operating point, stopped and resumed between passes 5 ms apart
 (doc/notes/threshold_search.rst). The operating point was still the
