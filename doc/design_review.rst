@@ -332,8 +332,8 @@ or the extracted core; the README's table holds the whole run's figures.
      - As D2 and S2: 0.73 fF from IN to PRE and the folded-cascode output
        together in the extracted core, against 1 fF.
 
-5. Findings of the review of the drawn core (E1 to E6, F1 to F5)
-================================================================
+5. Findings of the review of the drawn core (E1 to E6, F1 to F5, G1)
+=====================================================================
 
 The review of the drawn core reran the whole CI on a clean clone, read the
 netlists, benches and the extracted core's couplings, and ran the channel
@@ -467,3 +467,10 @@ preamplifier's tail gate filter (E3); with it taken out, all three went in.
      - Range B start-up at fast with the hold, before E3's repair: 8,708
        time points and 208,095 Newton iterations against 24,055 and
        802,968. The whole run's channel_startup figures are in the README.
+   * - G1
+     - The README's supply_step row did not name its 0.3 V step, and a
+       0.6 V step fires DISC_LO in range B. VTH_HI's stated slow margin
+       left out the comparator's overdrive.
+     - Documents overstated
+     - Both stated.
+     - README, crossings.rst section 3.

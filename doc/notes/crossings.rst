@@ -161,5 +161,9 @@ its 30 mismatch samples (drawn_gain_ratio 9.69 to 9.77).
 No fixed threshold holds over the passives' spread without a trim, which
 the specification does not have. The case stays listed (signoff/pending,
 crossings) rather than moving the gain to a point with no margin at either
-end. At the locked corners the channel decides right: slow has 3.16 mV/fC
-(1.4 % above the lower edge), fast 3.83 mV/fC (4 % below the upper edge).
+end. At the locked corners the channel decides right: slow has 3.16 mV/fC,
+fast 3.83 mV/fC (4 % below the upper edge). At slow the 341.3 fC event
+clears VTH_HI by little more than the high comparator's own overdrive on a
+shaped pulse, so DISC_HI misses it with VREF at 1.0 V or with OUT unloaded,
+and misses it with slow MOS at 85 C (2.7 V, worst-case passives). No bench
+of the project runs these three cases.

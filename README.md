@@ -52,7 +52,7 @@ several corners or samples, the range over them is given.
 | Row | Figure | Value | Corners | Limit | Status |
 |---|---|---|---|---|---|
 | main_typical | channel.errors | 0 | typical | 0 | met |
-| main_corners | channel.errors | 0 (range B baseline -1.2 to -3.1 mV) | all | 0 | met |
+| main_corners | channel.errors | 0 (range B baseline -1.2 to -3.1 mV) with VREF at 0.9 V and 2 pF on OUT. The sequence's fixed VTH_HI has no margin at slow (doc/notes/crossings.rst, section 3), so VTH_HI is to be set from the chip's own range A gain | all | 0 | met |
 | gain_a | transfer.gain_mv_fc | 3.15 to 3.82 mV/fC | all | 2.8 to 4.2 | met |
 | gain_ratio | ratio.gain_ratio | 10.03 to 10.13 | all, 10 samples each | 9.5 to 10.5 | met |
 | enc_b | noise.enc_e | 354 to 456 e- (408 at typical, 27 C) | all, -40 to 85 C | 1500 | met |
@@ -70,7 +70,7 @@ several corners or samples, the range over them is given.
 | gain_stage_phase_margin | gain_loop.pm_deg | 70.2 to 77.1 deg | all | 45 | met |
 | bias_startup | startup.settle_us | 0.32 to 2.94 us | all | 50 | met |
 | channel_startup | channel_startup.settle_ms | 15.0 to 20.4 ms (range A 15.0 at every corner; range B 15.0 to 20.4, slow the latest; each range a run of its own) | all, both ranges | 50 | met |
-| supply_step | supply_step.false_pulses | 0 (baseline excursion 5.0 to 6.1 mV in range A, 28.0 to 47.6 mV in range B) | all, both ranges | 0 | met |
+| supply_step | supply_step.false_pulses | 0 for steps of 0.3 V with 1 us edges, down and up within 2.7 to 3.6 V, VTH_LO at VREF + 50 mV (baseline excursion 5.0 to 6.1 mV in range A, 28.0 to 47.6 mV in range B). A 0.6 V step with 1 us edges fires DISC_LO in range B, and no bench runs it | all, both ranges | 0 | met |
 | leakage (project row) | leakage.gain_change_pct | 0.015 to 0.035 % (300 nA against 1 nA; baseline within 5 uV, recovery at 10 us 0.61 to 0.62 % in range B; servo crossover 245 to 493 Hz, 79.0 to 80.2 deg) | tt, ss, ff at 85 C and 2.7 V | 1 | met |
 | drawn_gain_ratio | preamp_ratio.gain_ratio | 9.70 to 9.76 | all, 10 samples each | 9.5 to 10.5 | met (signoff/preamp.toml: DRC, LVS and extraction pass, area 0.134 mm2) |
 | model_agreement, logic, flow | | not built | | | pending |
