@@ -89,6 +89,12 @@ second clean-clone run, after this README and the noise_hot target were
 edited, printed the same figures to the last digit in 19 minutes 48
 seconds and 142.1 CPU-minutes (141.1 user, 1.0 system). The same run
 before the solver change below took 24.6 minutes and 179.4 CPU-minutes.
+The latest clean-clone run, of the same circuits, benches and options on an
+8-core machine with a 2.00 GHz Xeon, printed the same row figures but took
+25 minutes 59 seconds and 189.8 CPU-minutes (188.5 user, 1.3 system),
+over the 150, with each bench's runs 14 to 81 % longer than in the table
+below. The margin depends on the host, and CI time stays in
+signoff/pending.
 The table gives, for each bench of the first run, the number of runs and
 the sum of their run times, from the times of each run's deck and log.
 
